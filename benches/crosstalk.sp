@@ -1,0 +1,51 @@
+* ============================================================================
+* crosstalk.sp    off neighbour at full scale and 2.5 MHz
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.8
+.include ../circuits/leaves.spice
+.include ../circuits/rinth.spice
+.include harness.spice
+.include clocks.spice
+.include static.spice
+
+* ----------------------------------------------------------------------------
+* Selected channel 0 at zero, aggressor on channel 1
+* ----------------------------------------------------------------------------
+* At 2.5 MHz each sample sees the aggressor at the same phase with alternating
+* sign. The sampling instant is the fall of phi1e (94 ns), where the sine is at
+* 84.6 degrees, so phase 5.4 puts its peak there and -84.6 its zero crossing.
+.param phase = 5.4
+rin_p0 idle_src in_p0 1k
+rin_n0 idle_src in_n0 1k
+vagg_p src_p1 0 sin(0.9  0.2 2.5meg 0 0 {phase})
+vagg_n src_n1 0 sin(0.9 -0.2 2.5meg 0 0 {phase})
+rin_p1 src_p1 in_p1 1k
+rin_n1 src_n1 in_n1 1k
+
+.save v(out_p) v(out_n)
+
+* ----------------------------------------------------------------------------
+* Held samples in phase and in quadrature
+* ----------------------------------------------------------------------------
+.control
+tran 0.2n 1.8u
+let k = 0
+dowhile k < 8
+  let tsample = 395e-9 + k*200e-9
+  meas tran held find v(out_p,out_n) at=$&tsample
+  echo "inphase $&k: $&held 0"
+  let k = k + 1
+end
+alterparam phase = -84.6
+reset
+tran 0.2n 1.8u
+let k = 0
+dowhile k < 8
+  let tsample = 395e-9 + k*200e-9
+  meas tran held find v(out_p,out_n) at=$&tsample
+  echo "quadrature $&k: $&held 0"
+  let k = k + 1
+end
+.endc
+.end

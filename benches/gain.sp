@@ -1,0 +1,37 @@
+* ============================================================================
+* gain.sp    held-output slope between -350 and +350 mV
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.8
+.include ../circuits/leaves.spice
+.include ../circuits/rinth.spice
+.include harness.spice
+.include clocks.spice
+.include static.spice
+
+* ----------------------------------------------------------------------------
+* Channel 0 steps from -350 to +350 mV during the first judged hold
+* ----------------------------------------------------------------------------
+.param vlow = -0.35 vhigh = 0.35 vcmin = 0.9
+vin_p0 src_p0 0 pwl(0 {vcmin+vlow/2}  320n {vcmin+vlow/2}  320.5n {vcmin+vhigh/2})
+vin_n0 src_n0 0 pwl(0 {vcmin-vlow/2}  320n {vcmin-vlow/2}  320.5n {vcmin-vhigh/2})
+rin_p0 src_p0 in_p0 1k
+rin_n0 src_n0 in_n0 1k
+rin_p1 idle_src in_p1 1k
+rin_n1 idle_src in_n1 1k
+
+.save v(out_p) v(out_n)
+
+* ----------------------------------------------------------------------------
+* Slope against 2
+* ----------------------------------------------------------------------------
+.control
+tran 0.2n 600n
+meas tran held_low  find v(out_p,out_n) at=395n
+meas tran held_high find v(out_p,out_n) at=595n
+let slope = (held_high - held_low)/(0.35 - (-0.35))
+let error_pct = 100*(slope/2 - 1)
+echo "slope = $&slope"
+echo "error_pct = $&error_pct"
+.endc
+.end

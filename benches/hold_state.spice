@@ -1,0 +1,96 @@
+* ============================================================================
+* hold_state.spice    analog core with static phases for .op, .ac, .noise
+* ============================================================================
+* The phases are static levels (phase1, phase1e, phase2), so the same file
+* holds the track state and the hold state. The loop breaks are 0 V sources
+* and zero current sources, which leave the operating point alone.
+
+.param vcmref = 0.9
+.param rdrive = 100
+.param cadc   = 2p
+.param phase1 = 0
+.param phase1e = 0
+.param phase2 = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and phases
+* ----------------------------------------------------------------------------
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcmsrc  vcm_src 0 {vcmref}
+rcm     vcm_src vcm {rdrive}
+vphi1   phi1_src  0 {phase1}
+vphi1e  phi1e_src 0 {phase1e}
+vphi2   phi2_src  0 {phase2}
+rphi1   phi1_src  phi1  {rdrive}
+rphi1e  phi1e_src phi1e {rdrive}
+rphi2   phi2_src  phi2  {rdrive}
+xclock phi1 phi1e phi2 p1 p1_b p1e p1e_b p2 p2_b vdd vss clock_driver
+
+* ----------------------------------------------------------------------------
+* Channel 0 on at the input CM, seven channels off
+* ----------------------------------------------------------------------------
+vinput  in_src 0 {vcmref}
+vlogic1 logic1 0 {vdd}
+vlogic0 logic0 0 0
+rin_p0 in_src in_p0 1k
+rin_n0 in_src in_n0 1k
+rin_off in_src in_off 1k
+xmux_p0 in_p0  mux_p logic1 vdd vss mux_switch
+xmux_p1 in_off mux_p logic0 vdd vss mux_switch
+xmux_p2 in_off mux_p logic0 vdd vss mux_switch
+xmux_p3 in_off mux_p logic0 vdd vss mux_switch
+xmux_p4 in_off mux_p logic0 vdd vss mux_switch
+xmux_p5 in_off mux_p logic0 vdd vss mux_switch
+xmux_p6 in_off mux_p logic0 vdd vss mux_switch
+xmux_p7 in_off mux_p logic0 vdd vss mux_switch
+xmux_n0 in_n0  mux_n logic1 vdd vss mux_switch
+xmux_n1 in_off mux_n logic0 vdd vss mux_switch
+xmux_n2 in_off mux_n logic0 vdd vss mux_switch
+xmux_n3 in_off mux_n logic0 vdd vss mux_switch
+xmux_n4 in_off mux_n logic0 vdd vss mux_switch
+xmux_n5 in_off mux_n logic0 vdd vss mux_switch
+xmux_n6 in_off mux_n logic0 vdd vss mux_switch
+xmux_n7 in_off mux_n logic0 vdd vss mux_switch
+cwire_mux_p mux_p vss 45f
+cwire_mux_n mux_n vss 45f
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+xsampler mux_p mux_n x_p x_n out_p out_n vcm p1 p1_b p1e p1e_b p2 p2_b vdd vss sampler
+xota ota_in_p ota_in_n out_p out_n cmc_ota trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss ota
+xcmfb out_p out_n vcm vbcm cmc logic0 p1 p1_b p2 p2_b vdd vss cmfb
+xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss bias
+xtrim logic0 logic0 logic0 logic0 logic0 logic1 vbdac vcm trim_p trim_n vdd vss trim_dac
+cwire_out_p out_p vss 25f
+cwire_out_n out_n vss 25f
+cadc_p out_p 0 {cadc}
+cadc_n out_n 0 {cadc}
+
+* ----------------------------------------------------------------------------
+* Loop breaks
+* ----------------------------------------------------------------------------
+* x_p feeds the OTA's in_n. Each break has a series injection (vinj), a
+* probe of the current into the OTA side (vfwd) and a shunt injection (iinj).
+vinj_p break_p x_p       dc 0 ac 0
+vfwd_p break_p ota_in_n  0
+iinj_p 0 break_p         ac 0
+vinj_n break_n x_n       dc 0 ac 0
+vfwd_n break_n ota_in_p  0
+iinj_n 0 break_n         ac 0
+vinj_c break_c cmc       dc 0 ac 0
+vfwd_c break_c cmc_ota   0
+iinj_c 0 break_c         ac 0
+
+* ----------------------------------------------------------------------------
+* Bench-only DC paths
+* ----------------------------------------------------------------------------
+* The summing nodes and cmc touch only capacitors and gates in hold. 10 Gohm
+* across each Cf and from cmc to its settled level (cmc - Vocm = vbcm - vcm,
+* which the refresh capacitors enforce) fix the operating point and are open
+* above 100 Hz. They are noiseless, so .noise sees only the circuit.
+rdc_p x_p out_p 10G noisy=0
+rdc_n x_n out_n 10G noisy=0
+ecmc cmc_settled 0 vol='v(vbcm) + 0.5*(v(out_p) + v(out_n)) - v(vcm)'
+rdc_c cmc_settled cmc 10G noisy=0

@@ -1,0 +1,33 @@
+* ============================================================================
+* power.sp    supply power at 5 MS/s, full-scale input
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.8
+.include ../circuits/leaves.spice
+.include ../circuits/rinth.spice
+.include harness.spice
+.include clocks.spice
+.include static.spice
+
+* ----------------------------------------------------------------------------
+* Full-scale 2.3 MHz input on channel 0
+* ----------------------------------------------------------------------------
+vin_p0 src_p0 0 sin(0.9  0.2 2.3meg)
+vin_n0 src_n0 0 sin(0.9 -0.2 2.3meg)
+rin_p0 src_p0 in_p0 1k
+rin_n0 src_n0 in_n0 1k
+rin_p1 idle_src in_p1 1k
+rin_n1 idle_src in_n1 1k
+
+.save v(out_p) v(out_n) v(vdd) i(vsupply)
+
+* ----------------------------------------------------------------------------
+* Average over ten periods after start-up
+* ----------------------------------------------------------------------------
+.control
+tran 0.2n 2.4u
+meas tran supply_current avg i(vsupply) from=400n to=2400n
+let total_mw = -1000*supply_current*v(vdd)[0]
+echo "total_mw = $&total_mw"
+.endc
+.end

@@ -1,0 +1,80 @@
+* ============================================================================
+* sampler.spice    bottom-plate sampling network with common-mode cancellation
+* ============================================================================
+.subckt sampler mux_p mux_n x_p x_n out_p out_n vcm phi1 phi1_b phi1e phi1e_b
++ phi2 phi2_b vdd vss
+
+* ----------------------------------------------------------------------------
+* Input switches S_in
+* ----------------------------------------------------------------------------
+* 10/160 keeps the whole sampling path within its curvature budget
+* drains face the mux node
+xn_in_p  mux_p phi1   bot_p vss sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xp_in_p  mux_p phi1_b bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+xn_in_n  mux_n phi1   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+
+* ----------------------------------------------------------------------------
+* Shunting switch S_sh
+* ----------------------------------------------------------------------------
+* the plates meet anywhere from 0.3 to 1.5 V, so the 200 Ohm limit needs 12/160
+xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
+
+* ----------------------------------------------------------------------------
+* Summing-node reset S_x
+* ----------------------------------------------------------------------------
+* smallest pair under 200 Ohm at 0.9 V, because its drain adds to Cp
+xn_x_p   x_p phi1e   vcm vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xp_x_p   x_p phi1e_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12
++ ad=17.4 as=20.3 pd=123.48 ps=144.06
+xn_x_n   x_n phi1e   vcm vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xp_x_n   x_n phi1e_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12
++ ad=17.4 as=20.3 pd=123.48 ps=144.06
+
+* ----------------------------------------------------------------------------
+* Output reset S_o
+* ----------------------------------------------------------------------------
+* same pair as S_x, since it also sits at 0.9 V
+xn_o     out_p phi1   out_n vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xp_o     out_p phi1_b out_n vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12
++ ad=17.4 as=20.3 pd=123.48 ps=144.06
+
+* ----------------------------------------------------------------------------
+* Sampling capacitors Cs
+* ----------------------------------------------------------------------------
+* 1 pF units (22.21 um square), top plate first and on the summing node
+xcs_p1   x_p bot_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs_p2   x_p bot_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs_n1   x_n bot_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs_n2   x_n bot_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ----------------------------------------------------------------------------
+* Feedback capacitors Cf
+* ----------------------------------------------------------------------------
+xcf_p    x_p out_p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcf_n    x_n out_n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ----------------------------------------------------------------------------
+* Estimated wire and bottom-plate loads
+* ----------------------------------------------------------------------------
+* The kit models no metal3 bottom plate to substrate. About 0.035 fF/um2 over
+* 1040 um2 plus fringe gives 45 fF for Cs, and 5 fF of wire is added.
+cpar_bot_p bot_p vss 50f
+cpar_bot_n bot_n vss 50f
+* top plates to the OTA gates, about 100 um of metal2
+cpar_x_p   x_p   vss 15f
+cpar_x_n   x_n   vss 15f
+* Cf bottom plate, 520 um2 plus fringe
+cpar_out_p out_p vss 25f
+cpar_out_n out_n vss 25f
+.ends sampler

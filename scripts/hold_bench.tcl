@@ -1,0 +1,140 @@
+# ============================================================================
+# hold_bench.tcl    decks around the static track and hold states
+# ============================================================================
+package provide hold_bench 1.0
+
+namespace eval hold_bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc hold_bench::environment {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "hold_bench: $name is not set"
+        }
+    }
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+        if {![file readable $path]} {
+            error "hold_bench: no file $path"
+        }
+    }
+    return [list $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+}
+
+# ----------------------------------------------------------------------------
+# OTA transistors
+# ----------------------------------------------------------------------------
+# Every kit MOS instance inside .subckt ota, as the ngspice name of its
+# inner device, so that a new or renamed transistor is never left unchecked.
+proc hold_bench::ota_devices {netlist} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set text [regsub -all {\n\+} $text " "]
+    set inside 0
+    set devices {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq "ota"} {
+            set inside 1
+            continue
+        }
+        if {$inside && [lindex $words 0] eq ".ends"} {
+            break
+        }
+        if {$inside && [string index [lindex $words 0] 0] eq "x"} {
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^sky130_fd_pr__[np]fet_\w+$} $word]} {
+                    lappend devices "m.xota.[lindex $words 0].m$word"
+                }
+            }
+        }
+    }
+    if {[llength $devices] < 8} {
+        error "hold_bench: found [llength $devices] transistors in .subckt ota of $netlist"
+    }
+    return $devices
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+# Writes NAME.sp with the given parameters and control lines. The control
+# block starts with the operating point: the two output offsets from vcm as
+# "operating k:" lines and each OTA device's |vds| - |vdsat| as "saturation
+# k:" lines.
+proc hold_bench::write_deck {name parameters control} {
+    variable root
+    lassign [environment] folder header netlist
+    set devices [ota_devices $netlist]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle "* $name on the static core"
+    foreach path [list $header $netlist [file join $root benches hold_state.spice]] {
+        puts $handle ".include \"$path\""
+    }
+    foreach {key value} $parameters {
+        puts $handle ".param $key = $value"
+    }
+    puts $handle ".control"
+    puts $handle "set wr_singlescale"
+    puts $handle "op"
+    puts $handle "let offset_p = v(out_p) - v(vcm)"
+    puts $handle "let offset_n = v(out_n) - v(vcm)"
+    puts $handle "echo \"operating 0: \$&offset_p\""
+    puts $handle "echo \"operating 1: \$&offset_n\""
+    set index 0
+    foreach device $devices {
+        puts $handle "let headroom = abs(@$device\[vds\]) - abs(@$device\[vdsat\])"
+        puts $handle "echo \"saturation $index: \$&headroom\""
+        puts $handle "echo \"device $index is $device\""
+        incr index
+    }
+    puts $handle $control
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    return $deck
+}
+
+proc hold_bench::run {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "hold_bench: ngspice failed on $deck: $message"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|no such vector|singular matrix} $line]} {
+            error "hold_bench: $deck: $line"
+        }
+    }
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Operating-point check
+# ----------------------------------------------------------------------------
+# Returns an empty list when both outputs are within 5 mV of vcm and every
+# OTA device is saturated, else the reasons.
+proc hold_bench::railed {text} {
+    set reasons {}
+    foreach row [measure::tagged_rows $text operating] {
+        lassign $row index offset
+        if {abs($offset) > 5e-3} {
+            lappend reasons [format "output %d is %.1f mV from vcm" $index [expr {1e3 * $offset}]]
+        }
+    }
+    foreach row [measure::tagged_rows $text saturation] {
+        lassign $row index headroom
+        if {$headroom < 0} {
+            lappend reasons [format "OTA device %d is out of saturation by %.0f mV" $index [expr {-1e3 * $headroom}]]
+        }
+    }
+    return $reasons
+}

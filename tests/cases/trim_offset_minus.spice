@@ -1,0 +1,10 @@
+* ============================================================================
+* trim_offset_minus.spice    shorted channel 0 with a known -12m input offset
+* ============================================================================
+.param vcmin = 0.9
+vshort  short_src 0 {vcmin}
+voffset offset_p short_src -12m
+rin_p0 offset_p  in_p0 1k
+rin_n0 short_src in_n0 1k
+rin_p1 idle_src in_p1 1k
+rin_n1 idle_src in_n1 1k
