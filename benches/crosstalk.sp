@@ -30,20 +30,22 @@ rin_n1 src_n1 in_n1 1k
 * ----------------------------------------------------------------------------
 .control
 tran 0.2n 1.8u
+let vout = v(out_p) - v(out_n)
 let k = 0
 dowhile k < 8
   let tsample = 395e-9 + k*200e-9
-  meas tran held find v(out_p,out_n) at=$&tsample
+  meas tran held find vout at=$&tsample
   echo "inphase $&k: $&held 0"
   let k = k + 1
 end
 alterparam phase = -84.6
 reset
 tran 0.2n 1.8u
+let vout = v(out_p) - v(out_n)
 let k = 0
 dowhile k < 8
   let tsample = 395e-9 + k*200e-9
-  meas tran held find v(out_p,out_n) at=$&tsample
+  meas tran held find vout at=$&tsample
   echo "quadrature $&k: $&held 0"
   let k = k + 1
 end

@@ -74,14 +74,16 @@ rtrim5 trim_hi trim5 {rdrive}
 * ----------------------------------------------------------------------------
 .control
 tran 0.2n 1.8u
+let vout = v(out_p) - v(out_n)
+let vcom_wave = v(out_p) + v(out_n) - 2*v(vcm)
 let expect = vector(8)
 let held   = vector(8)
 let common = vector(8)
 let c = 0
 dowhile c < 8
   let tsample = 395e-9 + c*200e-9
-  meas tran vdiff find v(out_p,out_n) at=$&tsample
-  meas tran vcom  find v(out_p)+v(out_n)-2*v(vcm) at=$&tsample
+  meas tran vdiff find vout at=$&tsample
+  meas tran vcom  find vcom_wave at=$&tsample
   let held[c] = vdiff
   let common[c] = vcom/2
   let c = c + 1
@@ -97,7 +99,10 @@ let expect[7] = 2*@vsrc_p7[dc]-2*@vsrc_n7[dc]
 let error = 1000*abs(held - expect)
 let c = 0
 dowhile c < 8
-  echo "held channel $&c: expected $&expect[$&c] V, held $&held[$&c] V, common-mode error $&common[$&c] V"
+  let wanted = expect[c]
+  let got = held[c]
+  let shift = common[c]
+  echo "held channel $&c: expected $&wanted V, held $&got V, common-mode error $&shift V"
   let c = c + 1
 end
 let error_mv = vecmax(error)

@@ -27,8 +27,9 @@ rin_n1 idle_src in_n1 1k
 * ----------------------------------------------------------------------------
 .control
 tran 0.2n 600n
-meas tran held_low  find v(out_p,out_n) at=395n
-meas tran held_high find v(out_p,out_n) at=595n
+let vout = v(out_p) - v(out_n)
+meas tran held_low  find vout at=395n
+meas tran held_high find vout at=595n
 let slope = (held_high - held_low)/(0.35 - (-0.35))
 let error_pct = 100*(slope/2 - 1)
 echo "slope = $&slope"

@@ -30,7 +30,7 @@ xclock phi1 phi1e phi2 p1 p1_b p1e p1e_b p2 p2_b vdd vss clock_driver
 * ----------------------------------------------------------------------------
 * Channel 0 on at the input CM, seven channels off
 * ----------------------------------------------------------------------------
-vinput  in_src 0 {vcmref}
+vinput  in_src 0 dc {vcmref} ac 0
 vlogic1 logic1 0 {vdd}
 vlogic0 logic0 0 0
 rin_p0 in_src in_p0 1k
@@ -86,11 +86,19 @@ iinj_c 0 break_c         ac 0
 * ----------------------------------------------------------------------------
 * Bench-only DC paths
 * ----------------------------------------------------------------------------
-* The summing nodes and cmc touch only capacitors and gates in hold. 10 Gohm
-* across each Cf and from cmc to its settled level (cmc - Vocm = vbcm - vcm,
-* which the refresh capacitors enforce) fix the operating point and are open
-* above 100 Hz. They are noiseless, so .noise sees only the circuit.
-rdc_p x_p out_p 10G noisy=0
-rdc_n x_n out_n 10G noisy=0
+* The summing nodes and cmc touch only capacitors and gates in hold. A 1 TH
+* inductor across each Cf and one from cmc to its settled level (cmc - Vocm
+* = vbcm - vcm, which the refresh capacitors enforce) fix the operating point
+* and are open at every analysed frequency. Resistors of 10 Gohm are not
+* enough, because a few pA of switch leakage at cmc then moves the output
+* common mode by tens of mV, which the refresh removes in the real circuit.
+ldc_p x_p out_p 1T
+ldc_n x_n out_n 1T
 ecmc cmc_settled 0 vol='v(vbcm) + 0.5*(v(out_p) + v(out_n)) - v(vcm)'
-rdc_c cmc_settled cmc 10G noisy=0
+ldc_c cmc_settled cmc 1T
+
+* ----------------------------------------------------------------------------
+* Starting guess
+* ----------------------------------------------------------------------------
+* Gmin stepping alone fails at tt and 0 C. The guess changes no solution.
+.nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_in_p)=0.9 v(ota_in_n)=0.9

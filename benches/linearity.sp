@@ -63,11 +63,12 @@ rin_n1 idle_src in_n1 1k
 * ----------------------------------------------------------------------------
 .control
 tran 0.2n 3.6u
+let vout = v(out_p) - v(out_n)
 let k = 0
 dowhile k < 17
   let tsample = 395e-9 + k*200e-9
   let vin = -0.4 + 0.05*k
-  meas tran held find v(out_p,out_n) at=$&tsample
+  meas tran held find vout at=$&tsample
   echo "level $&k: $&vin $&held"
   let k = k + 1
 end

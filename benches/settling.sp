@@ -42,7 +42,7 @@ rin_n1 idle_src in_n1 1k
 tran 0.1n 4.4u 0 0.5n
 let vout = v(out_p) - v(out_n)
 wrdata settling.txt vout
-meas tran held_positive find v(out_p,out_n) at=2295n
-meas tran held_negative find v(out_p,out_n) at=4395n
+meas tran held_positive find vout at=2295n
+meas tran held_negative find vout at=4395n
 .endc
 .end

@@ -105,6 +105,22 @@ xsn5 trim_n code5_b sink5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
 + ad=0.58 as=0.58 pd=5.16 ps=5.16            $ 8 uA bit
 
 * ----------------------------------------------------------------------------
+* Common-current return
+* ----------------------------------------------------------------------------
+* The sinks always draw 63 LSB in all. Returning 31.5 LSB to each folding node
+* leaves the OTA only the difference, so the output common mode does not move
+* with the LSB current over temperature. PMOS W=20 L=2 keeps 0.17 V of
+* overdrive at 7.7 uA, inside the 0.27 V that the folding node leaves.
+xmrs ret_d bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 mult=63 m=63
++ ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 63 units, the whole sink array
+xmrd ret_d ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 mult=2 m=2
++ ad=5.8 as=5.8 pd=40.58 ps=40.58            $ 2 units
+xmrp trim_p ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58            $ half of the sink array
+xmrn trim_n ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58            $ half of the sink array
+
+* ----------------------------------------------------------------------------
 * Local complements
 * ----------------------------------------------------------------------------
 xip0 code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1

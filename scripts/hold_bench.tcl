@@ -63,11 +63,11 @@ proc hold_bench::ota_devices {netlist} {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# Writes NAME.sp with the given parameters and control lines. The control
+# Writes NAME.sp with the given parameters, netlist lines and control lines. The control
 # block starts with the operating point: the two output offsets from vcm as
 # "operating k:" lines and each OTA device's |vds| - |vdsat| as "saturation
 # k:" lines.
-proc hold_bench::write_deck {name parameters control} {
+proc hold_bench::write_deck {name parameters control {lines {}}} {
     variable root
     lassign [environment] folder header netlist
     set devices [ota_devices $netlist]
@@ -79,6 +79,9 @@ proc hold_bench::write_deck {name parameters control} {
     }
     foreach {key value} $parameters {
         puts $handle ".param $key = $value"
+    }
+    foreach line $lines {
+        puts $handle $line
     }
     puts $handle ".control"
     puts $handle "set wr_singlescale"

@@ -8,8 +8,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here hold_bench.tcl]
 
-# Summing-node island over Cs: (Cs + Cf + Cp)/Cs with 2 pF, 1 pF and 0.25 pF.
-set island_ratio 1.625
 set band "dec 20 1k 10g"
 
 lassign [hold_bench::environment] folder
@@ -18,22 +16,22 @@ cd $folder
 # ----------------------------------------------------------------------------
 # Track state
 # ----------------------------------------------------------------------------
+# The charge frozen on each summing-node island when S_x opens is
+# (Cs + Cf + Cp) vx - Cs vb - Cf vout. Divided by Cs it is the sampled error
+# referred to the input. The probe is a bench-only, noiseless VCVS that forms
+# it from the differential voltages, with Cs = 2 pF, Cf = 1 pF, Cp = 0.25 pF.
+set probe {eprobe sampled 0 vol='1.625*v(x_p,x_n) - v(xsampler.bot_p,xsampler.bot_n) - 0.5*v(out_p,out_n)'}
 set control [join [list \
-    "noise v(x_p,x_n) vinput $band" "setplot noise2" "let summing_uv = 1e6*onoise_total" \
-    "echo \"noise 0: \$&summing_uv\"" "reset" \
-    "noise v(xsampler.bot_p,xsampler.bot_n) vinput $band" "setplot noise4" "let plate_uv = 1e6*onoise_total" \
-    "echo \"noise 1: \$&plate_uv\""] "\n"]
-set deck [hold_bench::write_deck noise_track {phase1 {vdd} phase1e {vdd} phase2 0} $control]
-set rows [measure::tagged_rows [hold_bench::run $deck] noise]
-set summing [lindex $rows 0 1]
-set plate [lindex $rows 1 1]
-set sampled [expr {hypot($island_ratio * $summing, $plate)}]
+    "alter @vinput\[acmag\] = 1" "noise v(sampled) vinput $band" "setplot noise2" "let sampled_uv = 1e6*onoise_total" \
+    "echo \"noise 0: \$&sampled_uv\""] "\n"]
+set deck [hold_bench::write_deck noise_track {phase1 {vdd} phase1e {vdd} phase2 0} $control [list $probe]]
+set sampled [lindex [measure::tagged_rows [hold_bench::run $deck] noise] 0 1]
 
 # ----------------------------------------------------------------------------
 # Hold state
 # ----------------------------------------------------------------------------
 set control [join [list \
-    "noise v(out_p,out_n) vinput $band" "setplot noise2" "let output_uv = 1e6*onoise_total" \
+    "alter @vinput\[acmag\] = 1" "noise v(out_p,out_n) vinput $band" "setplot noise2" "let output_uv = 1e6*onoise_total" \
     "echo \"noise 0: \$&output_uv\""] "\n"]
 set deck [hold_bench::write_deck noise_hold {} $control]
 set text [hold_bench::run $deck]
@@ -48,8 +46,6 @@ if {[llength $reasons]} {
 set hold [expr {[lindex [measure::tagged_rows $text noise] 0 1] / 2.0}]
 
 puts "estimate from .noise, not a periodic noise analysis"
-puts [format "summing_node_uv = %.2f" $summing]
-puts [format "bottom_plate_uv = %.2f" $plate]
 puts [format "sampled_uv = %.2f" $sampled]
 puts [format "hold_uv = %.2f" $hold]
 puts [format "input_uv = %.2f" [expr {hypot($sampled, $hold)}]]

@@ -50,7 +50,8 @@ proc offset_mv {session code common_mode} {
     spice_pipe::command $session "alterparam vcmin = $common_mode"
     spice_pipe::command $session "reset"
     spice_pipe::command $session "tran 0.2n 400n"
-    set reply [spice_pipe::command $session "meas tran held find v(out_p,out_n) at=395n"]
+    spice_pipe::command $session "let vout = v(out_p) - v(out_n)"
+    set reply [spice_pipe::command $session "meas tran held find vout at=395n"]
     set held [spice_pipe::value $reply held]
     return [expr {1000.0 * $held / 2.0}]
 }

@@ -1,0 +1,214 @@
+* ============================================================================
+* ota.sp    OTA, CMFB and bias in the hold loop
+* ============================================================================
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/ota.spice
+.include ../circuits/cmfb.spice
+.include ../circuits/bias.spice
+
+* rshunt of 10 Tohm lets the hold-state operating point converge at ss and 0 C,
+* and moves no node by more than 1 mV
+.option reltol=1e-4 rshunt=1e13
+
+* ----------------------------------------------------------------------------
+* Supplies and hold-state controls
+* ----------------------------------------------------------------------------
+vdd_ota  vdd_ota  0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_cmfb vdd_cmfb 0 {vdd}
+vcm_src  vcm_s    0 0.9
+rvcm     vcm_s    vcm    100
+
+vphi2    phi2_s   0 {vdd}
+vphi2b   phi2b_s  0 0
+vphi1    phi1_s   0 0
+vphi1b   phi1b_s  0 {vdd}
+vreset   reset_s  0 0
+rphi2    phi2_s   phi2   100
+rphi2b   phi2b_s  phi2_b 100
+rphi1    phi1_s   phi1   100
+rphi1b   phi1b_s  phi1_b 100
+rreset   reset_s  reset  100
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd_bias 0 bias
+xota  in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd_ota 0 ota
+xcmfb out_p out_n vcm vbcm cmc_fb reset phi1 phi1_b phi2 phi2_b vdd_cmfb 0 cmfb
+
+* trim DAC at mid code, about 8 uA from each folding node (estimate)
+xdac_p   trim_p vbdac 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdac_n   trim_n vbdac 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+cw_dac_p trim_p 0 15f
+cw_dac_n trim_n 0 15f
+
+* ----------------------------------------------------------------------------
+* Hold network, 500 fF MIM units, top plates on the summing nodes
+* ----------------------------------------------------------------------------
+xcf_p1 x_p out_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcf_p2 x_p out_n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcf_n1 x_n out_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcf_n2 x_n out_p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_p1 x_p plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_p2 x_p plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_p3 x_p plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_p4 x_p plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_n1 x_n plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_n2 x_n plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_n3 x_n plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcs_n4 x_n plate sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* summing nodes including the input gates, joined bottom plates (estimates)
+cp_p   x_p   0 250f
+cp_n   x_n   0 250f
+cplate plate 0 600f
+
+* ADC sampling capacitors, output switch junctions (estimate)
+xadc_p1 out_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_p2 out_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_p3 out_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_p4 out_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_n1 out_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_n2 out_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_n3 out_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xadc_n4 out_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+cw_out_p out_p 0 20f
+cw_out_n out_n 0 20f
+
+* ----------------------------------------------------------------------------
+* DC operating point, open above 1 Hz
+* ----------------------------------------------------------------------------
+* The hold state has no DC path at x_p, x_n, plate or cmc. cmc is set to the
+* level of a settled CMFB, whose sense capacitors hold vcm - vbcm. It goes
+* through an inductor because the leakage of the off CMFB switches would
+* outweigh any resistor that is open at the analysed frequencies.
+rdc_p  x_p   out_n  10G
+rdc_n  x_n   out_p  10G
+rdc_pl plate vcm    10G
+ecm    cm_dc 0 value={v(vbcm) + 0.5*(v(out_p) + v(out_n)) - v(vcm)}
+ldc_cm cm_dc cmc_fb 1T
+
+.nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(in_p)=0.9 v(in_n)=0.9 v(plate)=0.9
+.nodeset v(vbp)=0.65 v(vbpc)=0.3 v(vbnc)=1.0 v(vbn)=0.7 v(vbcm)=0.68 v(vbtail)=0.75 v(vbdac)=0.78 v(xbias.nref)=0.7 v(xbias.su)=0
+
+* ----------------------------------------------------------------------------
+* Loop breaks
+* ----------------------------------------------------------------------------
+* differential loop at the OTA gates, common-mode loop at cmc; each inductor
+* is a short at DC only
+lbrk_p x_p    in_p 1G
+lbrk_n x_n    in_n 1G
+lbrk_c cmc_fb cmc  1G
+cinj_p in_p   inj_p 1
+cinj_n in_n   inj_n 1
+cinj_c cmc    inj_c 1
+vinj_p inj_p  0 dc 0 ac 0.5
+vinj_n inj_n  0 dc 0 ac 0.5 180
+vinj_c inj_c  0 dc 0 ac 0
+
+.control
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+op
+let err_p   = abs(v(out_p) - v(vcm))
+let err_n   = abs(v(out_n) - v(vcm))
+let sat_min = 10
+let sat_min = min(sat_min, abs(@m.xota.xin_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xin_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xin_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xin_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsrc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsrc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xsrc_n.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xpc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xpc_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xpc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xpc_n.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xnc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xnc_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xnc_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xnc_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsn_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsn_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsn_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsn_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsc_p1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_p1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsc_p2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_p2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsc_p3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_p3.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsc_n1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_n1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsc_n2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_n2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xota.xsc_n3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_n3.msky130_fd_pr__nfet_01v8[vdsat]))
+
+let op_out_p_v       = v(out_p)
+let op_out_n_v       = v(out_n)
+let op_cmc_v         = v(cmc)
+let op_tail_vds_v    = v(xota.tail)
+let op_sat_margin_mv = 1000*sat_min
+let iota_ua          = -1e6*i(vdd_ota)
+let ibias_ua         = -1e6*i(vdd_bias)
+let itotal_ua        = -1e6*(i(vdd_ota) + i(vdd_bias) + i(vdd_cmfb))
+echo "op_out_p_v = $&op_out_p_v"
+echo "op_out_n_v = $&op_out_n_v"
+echo "op_cmc_v = $&op_cmc_v"
+echo "op_tail_vds_v = $&op_tail_vds_v"
+echo "op_sat_margin_mv = $&op_sat_margin_mv"
+echo "iota_ua = $&iota_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "itotal_ua = $&itotal_ua"
+
+* margins only from an operating point with both outputs within 5 mV of vcm
+* and every OTA device saturated
+set op_good = 0
+if (err_p < 5m) & (err_n < 5m) & (sat_min > 0)
+  set op_good = 1
+else
+  echo "operating point railed: no margin"
+end
+
+* ----------------------------------------------------------------------------
+* Differential loop
+* ----------------------------------------------------------------------------
+save out_p out_n in_p in_n x_p x_n cmc cmc_fb
+ac dec 40 1 10G
+let op_good = $op_good
+let adm     = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
+let loop_dm = -(v(x_p) - v(x_n)) / (v(in_p) - v(in_n))
+let adm_db  = db(adm)
+let dm_db   = db(loop_dm)
+let dm_ph   = 180/pi*cph(loop_dm)
+let gain_db = adm_db[0]
+
+* a failed meas keeps the value set here
+let f_gbw = -1
+let f_dm  = -1
+meas ac f_gbw when adm_db=0 fall=1
+meas ac f_dm  when dm_db=0  fall=1
+if (f_gbw > 0) & (f_dm > 0) & (op_good > 0)
+  meas ac ph_dm find dm_ph at=f_dm
+  let gbw_mhz     = f_gbw/1e6
+  let dm_ugf_mhz  = f_dm/1e6
+  let pm_deg      = 180 + ph_dm
+  echo "dc_gain_db = $&gain_db"
+  echo "gbw_mhz = $&gbw_mhz"
+  echo "dm_ugf_mhz = $&dm_ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+end
+
+* ----------------------------------------------------------------------------
+* Common-mode loop
+* ----------------------------------------------------------------------------
+alter vinj_p acmag=0
+alter vinj_n acmag=0
+alter vinj_c acmag=1
+ac dec 40 1 10G
+let op_good = $op_good
+let loop_cm = -v(cmc_fb) / v(cmc)
+let cm_db   = db(loop_cm)
+let cm_ph   = 180/pi*cph(loop_cm)
+let f_cm    = -1
+meas ac f_cm when cm_db=0 fall=1
+if (f_cm > 0) & (op_good > 0)
+  meas ac ph_cm find cm_ph at=f_cm
+  let cm_ugf_mhz = f_cm/1e6
+  let cm_pm_deg  = 180 + ph_cm
+  echo "cm_ugf_mhz = $&cm_ugf_mhz"
+  echo "cm_pm_deg = $&cm_pm_deg"
+end
+.endc
+.end

@@ -1,0 +1,86 @@
+* ============================================================================
+* bias.spice    constant-gm reference and cascoded bias mirrors
+* ============================================================================
+.subckt bias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss
+
+* ----------------------------------------------------------------------------
+* Constant-gm core
+* ----------------------------------------------------------------------------
+* PMOS unit 16/1 at 10 uA, one finger of the OTA folding source; cascode
+* 20/1 in 10 um fingers, the density of the OTA cascode
+xra_s  ra_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xra_c  nref   vbpc   ra_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xrb_s  rb_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xrb_c  vbp    vbpc   rb_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+
+* K = 4, L = 2 um for output resistance
+xn1    nref   nref   vss    vss sky130_fd_pr__nfet_01v8 w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xn2    vbp    nref   rdeg   vss sky130_fd_pr__nfet_01v8 w=16  l=2 nf=4 ad=2.32  as=3.48  pd=17.16 ps=25.74
+
+* length sets 10 uA at tt
+xrdeg  rdeg   vss    vss        sky130_fd_pr__res_high_po w=0.69 l=17.2
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* The pull-up (about 0.2 uA) loses to the nref mirror once the core runs.
+* Both injectors are needed because vbpc stays near vdd - |Vt| while the core
+* is off, which starves the cascodes at ss and 0 C.
+xsu_up   su   vss    vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_dn   su   nref   vss    vss sky130_fd_pr__nfet_01v8 w=4    l=2  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xsu_inj  vbp  su     nref   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_inj2 vbpc su     nref   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* PMOS cascode bias
+* ----------------------------------------------------------------------------
+* narrow long diode, about 0.27 V of source Vds on the folding sources
+xpcb   vbpc   vbpc   vdd    vdd sky130_fd_pr__pfet_01v8 w=6   l=4 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xpcb_n vbpc   nref   vss    vss sky130_fd_pr__nfet_01v8 w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ----------------------------------------------------------------------------
+* NMOS cascode bias
+* ----------------------------------------------------------------------------
+* self-cascode, the 0.7 um bottom device sets about 0.25 V on the sinks
+xncb_s ncb_s  vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xncb_c vbnc   vbpc   ncb_s  vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xncb   vbnc   vbnc   ncb_m  vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xncb_b ncb_m  vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98
+
+* ----------------------------------------------------------------------------
+* Sink replica (vbn)
+* ----------------------------------------------------------------------------
+* one OTA sink finger at 10 uA, cascode at the OTA cascode density
+xbn_s  bn_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbn_c  vbn    vbpc   bn_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbn_nc vbn    vbnc   bn_m   vss sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xbn_n  bn_m   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
+* Sink replica (vbcm)
+* ----------------------------------------------------------------------------
+* one of the three cmc fingers at 10 uA, the same as the vbn finger, because
+* the trim DAC returns its common current and the sinks carry the full 40 uA
+xbc_s  bc_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbc_c  vbcm   vbpc   bc_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbc_nc vbcm   vbnc   bc_m   vss sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xbc_n  bc_m   vbcm   vss    vss sky130_fd_pr__nfet_01v8 w=5    l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
+* Tail replica (vbtail)
+* ----------------------------------------------------------------------------
+* one of the 20 tail fingers at 10 uA
+xbt_s  bt_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c  vbtail vbpc   bt_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc vbtail vbnc   bt_m   vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n  bt_m   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+
+* ----------------------------------------------------------------------------
+* Trim DAC reference (vbdac)
+* ----------------------------------------------------------------------------
+* diode fixed by the trim DAC, 10 uA at tt
+xbd_s  bd_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbd_c  vbdac  vbpc   bd_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbd    vbdac  vbdac  vss    vss sky130_fd_pr__nfet_01v8 w=2   l=1 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+.ends bias

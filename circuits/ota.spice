@@ -1,0 +1,58 @@
+* ============================================================================
+* ota.spice    folded-cascode OTA with LVT input pair
+* ============================================================================
+.subckt ota in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss
+
+* ----------------------------------------------------------------------------
+* Input pair and tail
+* ----------------------------------------------------------------------------
+* 8 fingers of 4 um per side at 12.5 uA each, the density of the trim DAC replica
+xin_p  trim_n in_p   tail   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xin_n  trim_p in_n   tail   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* 200 uA in 20 single fingers of exactly the vbtail replica. The kit model
+* gives a multi-finger device a few percent more current than the same number
+* of single fingers, which moves the output CM. L = 4 um keeps the current
+* within about 1 % over the 0.23 to 0.30 V of Vds that the tail sees.
+* m shares one mismatch draw, which only moves the CM.
+xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=20
+
+* ----------------------------------------------------------------------------
+* PMOS folding sources and cascodes
+* ----------------------------------------------------------------------------
+* 140 uA in 16 um fingers at 10 uA; L = 1 um for offset, wide for 0.15 V Vdsat
+xsrc_p trim_p vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=14 ad=32.48 as=37.12 pd=228.1 ps=260.6
+xsrc_n trim_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=14 ad=32.48 as=37.12 pd=228.1 ps=260.6
+
+* 32 uA; L = 1 um for output resistance, width for 0.12 V Vdsat
+xpc_p  out_p  vbpc   trim_p vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+
+* ----------------------------------------------------------------------------
+* NMOS cascoded sinks
+* ----------------------------------------------------------------------------
+* 32 uA; L = 1 um for output resistance
+xnc_p  out_p  vbnc   sink_p vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+xnc_n  out_n  vbnc   sink_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+
+* one 10 uA finger on vbn, three on cmc (22 uA with the trim DAC at mid code)
+* so that the CMFB has most of the sink gm
+xsn_p  sink_p vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsc_p1 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsc_p2 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsc_p3 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsn_n  sink_n vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsc_n1 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsc_n2 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsc_n3 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cw_trim_p trim_p vss 20f
+cw_trim_n trim_n vss 20f
+cw_out_p  out_p  vss 30f
+cw_out_n  out_n  vss 30f
+cw_tail   tail   vss 10f
+
+.ends ota
