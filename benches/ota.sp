@@ -6,6 +6,7 @@
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/bias.spice
+.include ../circuits/trim_dac.spice
 
 * rshunt of 10 Tohm lets the hold-state operating point converge at ss and 0 C,
 * and moves no node by more than 1 mV
@@ -38,11 +39,9 @@ xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd_bias 0 bias
 xota  in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd_ota 0 ota
 xcmfb out_p out_n vcm vbcm cmc_fb reset phi1 phi1_b phi2 phi2_b vdd_cmfb 0 cmfb
 
-* trim DAC at mid code, about 8 uA from each folding node (estimate)
-xdac_p   trim_p vbdac 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xdac_n   trim_n vbdac 0 0 sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-cw_dac_p trim_p 0 15f
-cw_dac_n trim_n 0 15f
+* trim DAC at mid code
+vcode_hi code_hi 0 {vdd}
+xtrim 0 0 0 0 0 code_hi vbdac vcm trim_p trim_n vdd_ota 0 trim_dac
 
 * ----------------------------------------------------------------------------
 * Hold network, 500 fF MIM units, top plates on the summing nodes

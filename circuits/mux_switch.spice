@@ -22,12 +22,13 @@ xn_sh  mid en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 * ----------------------------------------------------------------------------
 * Output gate
 * ----------------------------------------------------------------------------
-* smaller than the input gate, because eight of them load the mux node
 * drains (fewer diffusion strips) face the mux node
 xn_out out en   mid vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp_out out en_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12
-+ ad=17.4 as=20.3 pd=123.48 ps=144.06
+* L = 0.5 because seven off pfets leak from a mux node at 1.7 V at ff and
+* 100 C, 450 nA each at L = 0.35, into the 1 kOhm source; 72 nA at 0.5 um
+xp_out out en_b mid vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=30
++ ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * ----------------------------------------------------------------------------
 * Enable complement

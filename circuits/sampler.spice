@@ -22,10 +22,13 @@ xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
 * Shunting switch S_sh
 * ----------------------------------------------------------------------------
 * the plates meet anywhere from 0.3 to 1.5 V, so the 200 Ohm limit needs 12/160
+* pfet L = 0.5, because in track the off pfet leaks from the higher plate to
+* the lower one at ff and 100 C, and that differential current compresses the
+* sample at 1.5 V CM
 xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22
+xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=0.5 nf=23
++ ad=33.35 as=36.25 pd=236.67 ps=257.24
 
 * ----------------------------------------------------------------------------
 * Summing-node reset S_x

@@ -27,10 +27,25 @@ proc hold_bench::environment {} {
 # ----------------------------------------------------------------------------
 # Every kit MOS instance inside .subckt ota, as the ngspice name of its
 # inner device, so that a new or renamed transistor is never left unchecked.
-proc hold_bench::ota_devices {netlist} {
-    set handle [open $netlist r]
+proc hold_bench::netlist_text {path} {
+    set handle [open $path r]
     set text [read $handle]
     close $handle
+    set whole $text
+    foreach {- name} [regexp -all -inline -line {^\s*\.include\s+"?([^"\s]+)"?} $text] {
+        if {[regexp {/libs\.(ref|tech)/} $name]} {
+            continue
+        }
+        if {[file pathtype $name] ne "absolute"} {
+            set name [file join [file dirname $path] $name]
+        }
+        append whole "\n" [netlist_text $name]
+    }
+    return $whole
+}
+
+proc hold_bench::ota_devices {netlist} {
+    set text [netlist_text $netlist]
     set text [regsub -all {\n\+} $text " "]
     set inside 0
     set devices {}
@@ -140,4 +155,18 @@ proc hold_bench::railed {text} {
         }
     }
     return $reasons
+}
+
+# Prints the reasons and returns 1 when the operating point is railed, so
+# that the caller gives no figure.
+proc hold_bench::report_railed {text figure} {
+    set reasons [railed $text]
+    foreach reason $reasons {
+        puts "operating point railed: $reason"
+    }
+    if {[llength $reasons]} {
+        puts "no $figure is given for a railed operating point"
+        return 1
+    }
+    return 0
 }

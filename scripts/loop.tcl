@@ -130,3 +130,22 @@ proc loop::margin {frequencies gains} {
     }
     error "loop: loop gain never falls to unity"
 }
+
+# Loop gain over frequency from the voltage run (return, forward) and the
+# current run (through the series source, into the forward side).
+proc loop::from_runs {voltage current} {
+    if {[llength $voltage] != [llength $current]} {
+        error "loop: the two injection runs differ in length"
+    }
+    set frequencies {}
+    set gains {}
+    foreach vrow $voltage irow $current {
+        lassign $vrow frequency return forward
+        lassign $irow - through into
+        set tv [div [sub {0 0} $return] $forward]
+        set ti [div $through $into]
+        lappend frequencies $frequency
+        lappend gains [middlebrook $tv $ti]
+    }
+    return [list $frequencies $gains]
+}

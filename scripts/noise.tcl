@@ -35,12 +35,7 @@ set control [join [list \
     "echo \"noise 0: \$&output_uv\""] "\n"]
 set deck [hold_bench::write_deck noise_hold {} $control]
 set text [hold_bench::run $deck]
-set reasons [hold_bench::railed $text]
-if {[llength $reasons]} {
-    foreach reason $reasons {
-        puts "operating point railed: $reason"
-    }
-    puts "no hold noise is given for a railed operating point"
+if {[hold_bench::report_railed $text "hold noise"]} {
     exit 0
 }
 set hold [expr {[lindex [measure::tagged_rows $text noise] 0 1] / 2.0}]

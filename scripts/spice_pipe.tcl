@@ -14,6 +14,8 @@ proc spice_pipe::open_session {deck log} {
 
 # Runs one command and returns its output lines. ngspice echoes each command
 # after its prompt, so only a line that is exactly the marker ends the reply.
+# Gmin and source stepping warnings are not errors: ngspice goes on to the
+# next method, and a failure of the last one is.
 proc spice_pipe::command {session text} {
     lassign $session channel logfile
     puts $channel $text
@@ -27,7 +29,7 @@ proc spice_pipe::command {session text} {
         if {[string trim $line] eq "SESSION_MARK"} {
             break
         }
-        if {[regexp -nocase {^\s*(error|.*simulation interrupted|.*no such vector|.*failed)} $line]} {
+        if {[regexp -nocase {^\s*error|simulation interrupted|no such vector|^\s*meas.*failed|timestep too small|op failed} $line]} {
             error "spice_pipe: '$text' gave '$line'"
         }
         lappend reply $line

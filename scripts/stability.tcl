@@ -39,12 +39,7 @@ set text [hold_bench::run $deck]
 foreach row [measure::tagged_rows $text operating] {
     puts [format "hold output %d offset from vcm: %.3f mV" {*}[lindex $row 0] [expr {1e3 * [lindex $row 1]}]]
 }
-set reasons [hold_bench::railed $text]
-if {[llength $reasons]} {
-    foreach reason $reasons {
-        puts "operating point railed: $reason"
-    }
-    puts "no margin is given for a railed operating point"
+if {[hold_bench::report_railed $text margin]} {
     exit 0
 }
 
@@ -54,19 +49,7 @@ if {[llength $reasons]} {
 proc margin_of {folder prefix} {
     set voltage [loop::read_complex [file join $folder ${prefix}_voltage.txt] 2]
     set current [loop::read_complex [file join $folder ${prefix}_current.txt] 2]
-    if {[llength $voltage] != [llength $current]} {
-        error "stability: $prefix runs differ in length"
-    }
-    set frequencies {}
-    set gains {}
-    foreach vrow $voltage irow $current {
-        lassign $vrow frequency return forward
-        lassign $irow - through into
-        set tv [loop::div [loop::sub {0 0} $return] $forward]
-        set ti [loop::div $through $into]
-        lappend frequencies $frequency
-        lappend gains [loop::middlebrook $tv $ti]
-    }
+    lassign [loop::from_runs $voltage $current] frequencies gains
     set low [loop::magnitude [lindex $gains 0]]
     lassign [loop::margin $frequencies $gains] unity margin
     return [list $low $unity $margin]

@@ -16,6 +16,16 @@ proc near {name value expected tolerance} {
     }
 }
 
+proc fails {name script} {
+    global passed failed misses
+    if {[catch {uplevel 1 $script}]} {
+        incr passed
+    } else {
+        incr failed
+        lappend misses "$name: no error"
+    }
+}
+
 proc truth {name condition detail} {
     global passed failed misses
     if {$condition} {

@@ -2,31 +2,8 @@
 # loop_test.tcl    known-answer tests of the loop-gain procedures
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 source [file join $here .. scripts loop.tcl]
-
-set passed 0
-set failed 0
-set misses {}
-
-proc near {name value expected tolerance} {
-    global passed failed misses
-    if {[string is double -strict $value] && abs($value - $expected) <= $tolerance} {
-        incr passed
-    } else {
-        incr failed
-        lappend misses "$name: got $value, expected $expected"
-    }
-}
-
-proc fails {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        lappend misses "$name: no error"
-    }
-}
 
 # ----------------------------------------------------------------------------
 # Two-pole loops
@@ -80,16 +57,7 @@ if {[catch {exec ngspice -b $deck >& [file join $out loop_known.log]} message]} 
 } else {
     set voltage [loop::read_complex [file join $out loop_voltage.txt] 2]
     set current [loop::read_complex [file join $out loop_current.txt] 2]
-    set frequencies {}
-    set gains {}
-    foreach vrow $voltage irow $current {
-        lassign $vrow frequency return forward
-        lassign $irow - through_source into_forward
-        set tv [loop::div [loop::sub {0 0} $return] $forward]
-        set ti [loop::div $through_source $into_forward]
-        lappend frequencies $frequency
-        lappend gains [loop::middlebrook $tv $ti]
-    }
+    lassign [loop::from_runs $voltage $current] frequencies gains
     set first [lindex $gains 0]
     near "loaded loop, magnitude" [loop::magnitude $first] 10.638 0.01
     near "loaded loop, phase" [expr {atan2([lindex $first 1], [lindex $first 0]) * 180 / $pi}] -0.0129 0.001
@@ -100,8 +68,4 @@ if {[catch {exec ngspice -b $deck >& [file join $out loop_known.log]} message]} 
 fails "missing wrdata" {loop::read_complex [file join $out no_such.txt] 2}
 fails "garbled wrdata" {loop::read_complex [file join $here cases levels_garbled.txt] 2}
 
-foreach miss $misses {
-    puts "MISS $miss"
-}
-puts "loop: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary loop

@@ -2,31 +2,8 @@
 # measure_test.tcl    known-answer tests of the measurement procedures
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 source [file join $here .. scripts measure.tcl]
-
-set passed 0
-set failed 0
-set misses {}
-
-proc near {name value expected tolerance} {
-    global passed failed misses
-    if {[string is double -strict $value] && abs($value - $expected) <= $tolerance} {
-        incr passed
-    } else {
-        incr failed
-        lappend misses "$name: got $value, expected $expected"
-    }
-}
-
-proc fails {name script} {
-    global passed failed misses
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        lappend misses "$name: no error"
-    }
-}
 
 proc case {name} {
     global here
@@ -134,8 +111,4 @@ fails "worst of text" {measure::worst {0.1 abc}}
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
-foreach miss $misses {
-    puts "MISS $miss"
-}
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary measure

@@ -30,7 +30,10 @@ set gating 0
 foreach script $scripts {
     set status [catch {exec tclsh [file join $here $script] 2>@1} text]
     puts $text
-    if {![regexp {(\d+) passed, (\d+) failed\s*$} $text -> good bad]} {
+    set counts [regexp -all -inline -line {^\S+: (\d+) passed, (\d+) failed$} $text]
+    if {[llength $counts]} {
+        lassign [lrange $counts end-2 end] - good bad
+    } else {
         puts "$script: no summary line, counted as one failure"
         set good 0
         set bad 1

@@ -9,16 +9,13 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set runs {}
 foreach sign {plus minus} {
     set folder [signoff_folder trim_$sign]
-    set log [file join $folder command.log]
-    set pipe [open "|tclsh [file join $root scripts trim.tcl] --stimulus [file join $root tests cases trim_offset_$sign.spice] > $log 2>@1" r]
-    dict set runs $sign [list $pipe $log]
+    set pipe [open "|tclsh [file join $root scripts trim.tcl] --stimulus [file join $root tests cases trim_offset_$sign.spice] 2>@1" r]
+    dict set runs $sign $pipe
 }
 foreach sign {plus minus} {
-    lassign [dict get $runs $sign] pipe log
+    set pipe [dict get $runs $sign]
+    set text [read $pipe]
     set status [catch {close $pipe} message]
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
     truth "trim runs with $sign 12 mV" [expr {$status == 0}] $message
     set values [figures $text]
     foreach name {offset_mv code untrimmed_mv} {

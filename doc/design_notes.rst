@@ -1,0 +1,95 @@
+.. ===========================================================================
+.. design_notes.rst    design failures met, with cause and fix
+.. ===========================================================================
+
+Design notes
+============
+
+Each note gives a failure met while the first circuit was brought up, its
+cause and the fix. Figures are from the schematic, in the run named.
+
+1. Output common mode in the hold-state benches
+-----------------------------------------------
+
+The stability bench printed no margin at tt, because both outputs sat 30 mV
+below vcm in the hold operating point. The bench-only 10 GOhm path from cmc to
+its settled level was too weak against a few pA of switch junction leakage at
+cmc, which the refresh capacitors remove every period in the real circuit. The
+three bench-only DC paths are now 1 TH inductors, a DC short that is open at
+every analysed frequency. The outputs then sit within 0.5 mV of vcm at tt
+(``.op`` of ``benches/hold_state.spice``).
+
+2. Output common mode over temperature
+--------------------------------------
+
+With the paths of note 1 mended, the outputs still sat 5.7 mV from vcm at tt
+and 100 C, beyond the 5 mV gate of the stability bench. The trim DAC draws
+31.5 LSB from each folding node at mid code, and its LSB follows gm while the
+vbcm replica in the bias subtracted a fixed share of the reference current.
+Over 0 to 100 C the two part by about 16%, which moves the current that cmc
+must supply, and the output common mode moves by the same amount divided by
+the cmc transconductance. The DAC now returns 31.5 LSB to each folding node
+through a PMOS mirror of its own sink array, so the OTA sees only the
+difference, and the vbcm replica runs at the full 10 uA of a sink finger. The
+hold operating point then lies within 3.6 mV of vcm at tt, ss and ff, at 0 and
+100 C (``.op`` of ``benches/hold_state.spice`` by hand). The return costs
+15.4 uA from vdd.
+
+3. Hold operating point at tt and 0 C
+-------------------------------------
+
+Gmin and source stepping both failed in the hold state at tt and 0 C, and
+ngspice fell back to a transient operating point that then failed. A nodeset
+of the outputs, summing nodes and cmc near their expected levels lets the
+Newton iteration converge. The nodeset changes no solution.
+
+4. Ratios of kit devices
+------------------------
+
+The trim DAC's 31 to 32 step was 0.36 mV at ff and 0.69 mV at ss when its
+ratios were built with ``nf``, because the kit scales its corner threshold
+shift with a device's total width. Ratios are now repeated units of equal
+size, and the step stays within 0.53 to 0.55 mV (``trimstep`` at tt, 0 and
+100 C).
+
+5. Bias start-up at ss and 0 C
+------------------------------
+
+With one injector the constant-gm reference stayed off at ss and 0 C. A
+second injector was added. Both turn off once the reference runs.
+
+6. Leakage at a 1.5 V input common mode
+---------------------------------------
+
+The first full run missed the linearity row at ff, 1.5 V CM, with 0.208% of
+the span, and the error grew exponentially toward both ends of the range. At
+-400 mV one input sits at 1.7 V, and at ff and 100 C the seven off output
+gates of the multiplexer each leaked 450 nA from the mux node at 1.7 V
+(LVT pfet, L = 0.35 um, its gate only 0.19 V above its source), about 3 uA
+into the 1 kOhm source in all. The off pfet of S_sh leaked from the higher
+bottom plate to the lower one in the same way. Both pfets now have
+L = 0.5 um at the same W/L, 300/0.5 in the multiplexer and 230/0.5 in S_sh.
+An off multiplexer switch then leaks 71 nA at 1.7 V, and the linearity at
+ff and 1.5 V CM is 0.036% (``signoff sim signoff/rinth.toml linearity
+--corner ff``, schematic). The largest single switch of the sampling path is
+193 Ohm at ss and 0 C, within 200 Ohm.
+
+7. Budgets still missed
+-----------------------
+
+The following budgets of the plan are missed by the first cut. They stand in
+``signoff/pending`` where a row judges them.
+
+- OTA unity-gain frequency with the hold load is 57 to 74 MHz against 80 MHz
+  (``ota`` bench). The constant-gm bias sets gm by a ``res_high_po``
+  resistor, and the high-resistor corner takes about 25% off.
+- The multiplexer node carried up to 0.87 pF at ss, 0 C and 1.7 V against
+  0.6 pF before the output pfets grew to 300/0.5 (note 6), which adds more.
+  No sizing found by a sweep of the gates met the curvature and
+  on-resistance budgets together below 0.68 pF.
+- The output common mode of the first held sample after reset is 17 mV from
+  vcm at ff, against the 10 mV of the project's own row, and it falls to a
+  few mV over the following periods. It also moves with the input common
+  mode by a few mV. The cause is not yet isolated.
+- The track time constant with the 1 kOhm source is 5.2 to 5.3 ns against
+  5 ns at ss, which still leaves 18 time constants in the 94 ns of track.
