@@ -14,6 +14,7 @@ all: function
 
 function: control
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	@grep "^held channel" build/signoff/rinth.sim.function/spec/function/tt/run.log
 
 # ----------------------------------------------------------------------------
 # Control logic at transistor level

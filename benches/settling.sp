@@ -13,9 +13,10 @@
 * ----------------------------------------------------------------------------
 * The hold from 300 ns holds +full scale and the hold from 2400 ns holds
 * -full scale, each for 2 us. Edges are 0.5 ns, centred on the nominal times.
-vphi1  phi1_src  0 pwl(0 0 0.5n {vdd} 95.75n {vdd} 96.25n 0 199.75n 0 200.25n {vdd} 295.75n {vdd} 296.25n 0
+* phi1 and phi1e start high, as in clocks.spice.
+vphi1  phi1_src  0 pwl(0 {vdd} 95.75n {vdd} 96.25n 0 199.75n 0 200.25n {vdd} 295.75n {vdd} 296.25n 0
 + 2299.75n 0 2300.25n {vdd} 2395.75n {vdd} 2396.25n 0)
-vphi1e phi1e_src 0 pwl(0 0 0.5n {vdd} 93.75n {vdd} 94.25n 0 199.75n 0 200.25n {vdd} 293.75n {vdd} 294.25n 0
+vphi1e phi1e_src 0 pwl(0 {vdd} 93.75n {vdd} 94.25n 0 199.75n 0 200.25n {vdd} 293.75n {vdd} 294.25n 0
 + 2299.75n 0 2300.25n {vdd} 2393.75n {vdd} 2394.25n 0)
 vphi2  phi2_src  0 pwl(0 0 99.75n 0 100.25n {vdd} 195.75n {vdd} 196.25n 0 299.75n 0 300.25n {vdd}
 + 2295.75n {vdd} 2296.25n 0 2399.75n 0 2400.25n {vdd} 4395.75n {vdd} 4396.25n 0)

@@ -74,7 +74,23 @@ ff and 1.5 V CM is 0.036% (``signoff sim signoff/rinth.toml linearity
 --corner ff``, schematic). The largest single switch of the sampling path is
 193 Ohm at ss and 0 C, within 200 Ohm.
 
-7. Budgets still missed
+7. Starting state of the whole-circuit benches
+----------------------------------------------
+
+The first full run missed the project's own row on the output common mode of
+the first held sample after reset at ff, with 17 mV against 10 mV. The
+phases started low at t = 0, so in the operating point every switch of the
+sampler was open and the summing nodes floated. ngspice settled the OTA there
+with its folding nodes near 0.3 V, and the bias and OTA took about 300 ns to
+recover. The reset switches could not hold the outputs at vcm meanwhile, so
+the sense capacitors of the CMFB started 16 to 32 mV from their reset value,
+and the refresh removes only a fifth of that each period. The phases now
+start in the track state (``benches/clocks.spice``), as they do on the chip,
+where the clock runs before reset is released. The first sample is then
+1.9 mV from vcm at tt, 3.3 mV at ss and 2.1 mV at ff (``function`` bench,
+schematic).
+
+8. Budgets still missed
 -----------------------
 
 The following budgets of the plan are missed by the first cut. They stand in
@@ -87,9 +103,11 @@ The following budgets of the plan are missed by the first cut. They stand in
   0.6 pF before the output pfets grew to 300/0.5 (note 6), which adds more.
   No sizing found by a sweep of the gates met the curvature and
   on-resistance budgets together below 0.68 pF.
-- The output common mode of the first held sample after reset is 17 mV from
-  vcm at ff, against the 10 mV of the project's own row, and it falls to a
-  few mV over the following periods. It also moves with the input common
-  mode by a few mV. The cause is not yet isolated.
+- The output common mode in hold moves with the input common mode. At
+  1.5 V input CM it is 9 to 12 mV above vcm at ss and 32 to 35 mV at ff,
+  against a few mV at 0.3 and 0.9 V (``function`` bench, schematic). The
+  differential output is within 1.6 mV of twice the input there. The cause
+  is not yet isolated; leakage of the joined bottom plates at 1.5 V and the
+  level-dependent charge of S_in are the first suspects.
 - The track time constant with the 1 kOhm source is 5.2 to 5.3 ns against
   5 ns at ss, which still leaves 18 time constants in the 94 ns of track.

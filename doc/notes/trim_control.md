@@ -17,7 +17,7 @@ The following table gives the schematic figures of `benches/trimstep.sp` (bias r
 
 Six mismatch samples at tt_mm (seeds 1 to 6) gave step_avg_mv from 0.515 to 0.575, step_min_mv down to 0.476 and a range of at least ±16.20 mV. The mismatch of the one-finger replica sets most of that spread. With the reference at 7 uA and 13 uA the average step was 0.539 and 0.556 mV at tt.
 
-The DAC draws about 16 uA from the folding nodes and 24 uA from vdd (replica and sink bias), and 3 uA from vcm.
+The DAC sinks 63 LSB (about 16 uA) from the folding nodes and returns 31.5 LSB to each of them through a PMOS mirror of its sink array, so the OTA sees only the difference. It draws about 40 uA from vdd (replica, sink bias and return) and 3 uA from vcm. The table above was taken before the return was added, which changes no differential figure; the rows `trim_step`, `trim_range_low` and `trim_range_high` of the sign-off run hold the current figures.
 
 ## 2. Control logic
 
