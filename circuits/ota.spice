@@ -24,18 +24,18 @@ xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as
 xsrc_p trim_p vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=14 ad=32.48 as=37.12 pd=228.1 ps=260.6
 xsrc_n trim_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=14 ad=32.48 as=37.12 pd=228.1 ps=260.6
 
-* 32 uA; L = 1 um for output resistance, width for 0.12 V Vdsat
+* 40 uA; L = 1 um for output resistance, width for 0.12 V Vdsat
 xpc_p  out_p  vbpc   trim_p vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
 xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
 
 * ----------------------------------------------------------------------------
 * NMOS cascoded sinks
 * ----------------------------------------------------------------------------
-* 32 uA; L = 1 um for output resistance
+* 40 uA; L = 1 um for output resistance
 xnc_p  out_p  vbnc   sink_p vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 xnc_n  out_n  vbnc   sink_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 
-* one 10 uA finger on vbn, three on cmc (22 uA with the trim DAC at mid code)
+* one 10 uA finger on vbn, three on cmc (the trim DAC returns its common current)
 * so that the CMFB has most of the sink gm
 xsn_p  sink_p vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_p1 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
