@@ -104,9 +104,10 @@ The following budgets of the plan are missed by the first cut. They stand in
   No sizing found by a sweep of the gates met the curvature and
   on-resistance budgets together below 0.68 pF.
 - The output common mode in hold moves with the input common mode. At
-  1.5 V input CM it is 9 to 12 mV above vcm at ss and 32 to 35 mV at ff,
-  against a few mV at 0.3 and 0.9 V (``function`` bench, schematic). The
-  differential output is within 1.6 mV of twice the input there. The cause
+  1.5 V input CM it is 13 to 15 mV above vcm at tt, 9 to 12 mV at ss and 32
+  to 35 mV at ff, against a few mV at 0.3 and 0.9 V (``function`` bench,
+  schematic). The differential output is within 1.6 mV of twice the input
+  there. The cause
   is not yet isolated; leakage of the joined bottom plates at 1.5 V and the
   level-dependent charge of S_in are the first suspects.
 - The track time constant with the 1 kOhm source is 5.2 to 5.3 ns against
