@@ -100,5 +100,8 @@ ldc_c cmc_settled cmc 1T
 * ----------------------------------------------------------------------------
 * Starting guess
 * ----------------------------------------------------------------------------
-* Gmin stepping alone fails at tt and 0 C. The guess changes no solution.
+* Gmin stepping alone fails at tt and 0 C, and without a guess for the
+* refresh plates of the CMFB the matrix goes singular at xcmfb.rb_p. The
+* guess changes no solution.
 .nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_in_p)=0.9 v(ota_in_n)=0.9
+.nodeset v(xcmfb.ra_p)=0.9 v(xcmfb.ra_n)=0.9 v(xcmfb.rb_p)=0.68 v(xcmfb.rb_n)=0.68

@@ -43,6 +43,13 @@ ngspice fell back to a transient operating point that then failed. A nodeset
 of the outputs, summing nodes and cmc near their expected levels lets the
 Newton iteration converge. The nodeset changes no solution.
 
+In the clean-clone CI run the same operating point failed again at tt and
+0 C, and ngspice reported a singular matrix at the refresh plate
+``xcmfb.rb_p``, which in hold reaches a fixed level only through the switch
+S2b to cmc. The nodeset now also names the four refresh plates (at vcm and
+at the cmc level), and ``signoff sim signoff/rinth.toml stability --corner
+tt`` gives 82.96 degrees (dm) and 96.3 degrees (cm) at 0 C, schematic.
+
 4. Ratios of kit devices
 ------------------------
 
