@@ -107,7 +107,10 @@ dowhile c < 8
 end
 let error_mv = vecmax(error)
 let cm_error_mv = 1000*abs(common[0])
+* the worst of all eight samples, at input CMs of 0.3, 0.9 and 1.5 V
+let cm_worst_mv = 1000*vecmax(abs(common))
 echo "error_mv = $&error_mv"
 echo "cm_error_mv = $&cm_error_mv"
+echo "cm_worst_mv = $&cm_worst_mv"
 .endc
 .end

@@ -100,8 +100,13 @@ ldc_c cmc_settled cmc 1T
 * ----------------------------------------------------------------------------
 * Starting guess
 * ----------------------------------------------------------------------------
-* Gmin stepping alone fails at tt and 0 C, and without a guess for the
-* refresh plates of the CMFB the matrix goes singular at xcmfb.rb_p. The
-* guess changes no solution.
+* Gmin stepping alone fails at tt and 0 C. During source stepping the
+* phases ramp with the supply, the refresh switches of the CMFB open, and the
+* matrix goes singular at a refresh plate (xcmfb.rb_p at tt and 0 C,
+* xcmfb.ra_n at ss and 0 C). A 10 Tohm shunt on every node, which is not a
+* noise source and is open beside every capacitor here above 10 kHz, and a
+* guess near the solution let the stepping through. The shunt moves the
+* outputs by 0.3 mV at tt and 100 C, where the point converges without it.
+.option rshunt=1e13
 .nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_in_p)=0.9 v(ota_in_n)=0.9
 .nodeset v(xcmfb.ra_p)=0.9 v(xcmfb.ra_n)=0.9 v(xcmfb.rb_p)=0.68 v(xcmfb.rb_n)=0.68

@@ -22,13 +22,13 @@ xmref vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 * ----------------------------------------------------------------------------
 * Copy of the main input pair
 * ----------------------------------------------------------------------------
-xmtail tail_d vbdac 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20
-+ ad=11.6 as=11.6 pd=91.6 ps=91.6
+xmtail tail_d vbdac 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=30
++ ad=17.4 as=17.4 pd=137.4 ps=137.4
 vtail  tail tail_d 0
-xmpp trim_n in_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8
-+ ad=9.28 as=9.28 pd=68.64 ps=68.64
-xmpn trim_p in_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8
-+ ad=9.28 as=9.28 pd=68.64 ps=68.64
+xmpp trim_n in_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12
++ ad=13.92 as=13.92 pd=102.96 ps=102.96
+xmpn trim_p in_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12
++ ad=13.92 as=13.92 pd=102.96 ps=102.96
 
 vin   in_n  0    0.9
 vdiff in_p  in_n 0

@@ -6,23 +6,25 @@
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-* 8 fingers of 4 um per side at 12.5 uA each, the density of the trim DAC replica
-xin_p  trim_n in_p   tail   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xin_n  trim_p in_n   tail   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 12 fingers of 4 um per side at 12.5 uA each, the density of the trim DAC
+* replica. 150 uA per side for 80 MHz of GBW at ss and 100 C, where the
+* high-resistor corner of the constant-gm bias takes a quarter off gm.
+xin_p  trim_n in_p   tail   vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xin_n  trim_p in_n   tail   vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* 200 uA in 20 single fingers of exactly the vbtail replica. The kit model
+* 300 uA in 30 single fingers of exactly the vbtail replica. The kit model
 * gives a multi-finger device a few percent more current than the same number
 * of single fingers, which moves the output CM. L = 4 um keeps the current
 * within about 1 % over the 0.23 to 0.30 V of Vds that the tail sees.
 * m shares one mismatch draw, which only moves the CM.
-xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=20
+xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=30
 
 * ----------------------------------------------------------------------------
 * PMOS folding sources and cascodes
 * ----------------------------------------------------------------------------
-* 140 uA in 16 um fingers at 10 uA; L = 1 um for offset, wide for 0.15 V Vdsat
-xsrc_p trim_p vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=14 ad=32.48 as=37.12 pd=228.1 ps=260.6
-xsrc_n trim_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=14 ad=32.48 as=37.12 pd=228.1 ps=260.6
+* 190 uA in 16 um fingers at 10 uA; L = 1 um for offset, wide for 0.15 V Vdsat
+xsrc_p trim_p vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=304 l=1 nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
+xsrc_n trim_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=304 l=1 nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
 
 * 40 uA; L = 1 um for output resistance, width for 0.12 V Vdsat
 xpc_p  out_p  vbpc   trim_p vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9

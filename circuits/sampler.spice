@@ -21,14 +21,28 @@ xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
 * ----------------------------------------------------------------------------
 * Shunting switch S_sh
 * ----------------------------------------------------------------------------
-* the plates meet anywhere from 0.3 to 1.5 V, so the 200 Ohm limit needs 12/160
+* the plates meet anywhere from 0.3 to 1.5 V, so the 200 Ohm limit needs 12/240
 * pfet L = 0.5, because in track the off pfet leaks from the higher plate to
 * the lower one at ff and 100 C, and that differential current compresses the
 * sample at 1.5 V CM
 xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=230 l=0.5 nf=23
-+ ad=33.35 as=36.25 pd=236.67 ps=257.24
+xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24
++ ad=34.8 as=37.7 pd=246.96 ps=267.54
+
+* Dummies of S_sh on each plate, drain and source joined, driven by phi2.
+* When S_sh closes, its pfet channel draws its charge from the floating
+* plates, while S_in, opening just before, has left half of its pfet channel
+* charge on each plate. Without dummies the net pulled the plates 150 mV down
+* at 1.5 V CM, and the OTA input CM 76 mV down with them (function bench, tt,
+* schematic). Each dummy returns the difference, 240 x 0.5 / 2 - 160 x 0.35
+* / 2 = 32 um2 of channel a plate, at the plate's own level. The nfet
+* charges already cancel (0.9 against 0.75 um2 a plate). The plates only set
+* the common mode in hold, so the dummies cannot move the held difference.
+xp_shd_p bot_p phi2   bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=64  l=0.5 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
+xp_shd_n bot_n phi2   bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=64  l=0.5 nf=8
++ ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * ----------------------------------------------------------------------------
 * Summing-node reset S_x

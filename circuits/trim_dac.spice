@@ -46,16 +46,19 @@ xmp1 rep_d1 rep_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=4  m=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58            $ copy of xmp2
 xmp3 rep_d1 rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=16 m=16
 + ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 16 units, about 17 uA
-xmp4 bias   rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 1/16 of the difference
+xmp4 bias   rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=3 m=3
++ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 3/16 of the difference
 
 * ----------------------------------------------------------------------------
 * Sink bias
 * ----------------------------------------------------------------------------
-* NMOS unit W=1 L=16 is one LSB (about 0.25 uA), long for matching and
-* for a high output resistance under the steering switch.
-xmnb bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 mult=4 m=4
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 4 units, LSB = 1/64 of difference
+* NMOS unit W=1 L=16 is one LSB (about 0.38 uA), long for matching and
+* for a high output resistance under the steering switch. The LSB is 3/128
+* of the replica's difference current, which is one pair finger's gm times
+* vcm/9. Over the 12 fingers a side of the main pair the input-referred
+* step is then a fixed fraction of vcm, about 0.54 mV.
+xmnb bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 mult=8 m=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 8 units, LSB = 3/128 of difference
 
 * ----------------------------------------------------------------------------
 * Binary-weighted sinks
@@ -100,25 +103,25 @@ xsp4 trim_p code4   sink4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xsn4 trim_n code4_b sink4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp5 trim_p code5   sink5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16            $ 8 uA bit
++ ad=0.58 as=0.58 pd=5.16 ps=5.16            $ 12 uA bit
 xsn5 trim_n code5_b sink5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
-+ ad=0.58 as=0.58 pd=5.16 ps=5.16            $ 8 uA bit
++ ad=0.58 as=0.58 pd=5.16 ps=5.16            $ 12 uA bit
 
 * ----------------------------------------------------------------------------
 * Common-current return
 * ----------------------------------------------------------------------------
 * The sinks always draw 63 LSB in all. Returning 31.5 LSB to each folding node
 * leaves the OTA only the difference, so the output common mode does not move
-* with the LSB current over temperature. PMOS W=20 L=2 keeps 0.17 V of
-* overdrive at 7.7 uA, inside the 0.27 V that the folding node leaves.
+* with the LSB current over temperature. PMOS W=30 L=2 keeps 0.17 V of
+* overdrive at 11.8 uA, inside the 0.27 V that the folding node leaves.
 xmrs ret_d bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 mult=63 m=63
 + ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 63 units, the whole sink array
-xmrd ret_d ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 mult=2 m=2
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58            $ 2 units
-xmrp trim_p ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58            $ half of the sink array
-xmrn trim_n ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58            $ half of the sink array
+xmrd ret_d ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 nf=1 mult=2 m=2
++ ad=8.7 as=8.7 pd=60.58 ps=60.58            $ 2 units
+xmrp trim_p ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 nf=1
++ ad=8.7 as=8.7 pd=60.58 ps=60.58            $ half of the sink array
+xmrn trim_n ret_d vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 nf=1
++ ad=8.7 as=8.7 pd=60.58 ps=60.58            $ half of the sink array
 
 * ----------------------------------------------------------------------------
 * Local complements

@@ -43,12 +43,17 @@ ngspice fell back to a transient operating point that then failed. A nodeset
 of the outputs, summing nodes and cmc near their expected levels lets the
 Newton iteration converge. The nodeset changes no solution.
 
-In the clean-clone CI run the same operating point failed again at tt and
-0 C, and ngspice reported a singular matrix at the refresh plate
-``xcmfb.rb_p``, which in hold reaches a fixed level only through the switch
-S2b to cmc. The nodeset now also names the four refresh plates (at vcm and
-at the cmc level), and ``signoff sim signoff/rinth.toml stability --corner
-tt`` gives 82.96 degrees (dm) and 96.3 degrees (cm) at 0 C, schematic.
+In the clean-clone CI runs the same operating point failed again, at tt
+and 0 C and then at ss and 0 C, with a singular matrix at a refresh plate of
+the CMFB (``xcmfb.rb_p``, then ``xcmfb.ra_n``): in hold these reach a fixed
+level only through the refresh switches, which open while source stepping
+ramps the phases with the supply. A nodeset for the plates mended the first
+corner only. ``benches/hold_state.spice`` now also sets ``rshunt`` to
+10 TOhm, which moves the hold outputs by 0.3 mV at tt and 100 C, where the
+point converges without it, and is open beside the capacitors of every node
+above 10 kHz. ``signoff sim signoff/rinth.toml stability`` then gives 78.95
+to 80.28 degrees (dm) and 99.35 to 107.23 degrees (cm) at tt and ss, 0 and
+100 C, schematic.
 
 4. Ratios of kit devices
 ------------------------
@@ -103,19 +108,62 @@ schematic).
 The following budgets of the plan are missed by the first cut. They stand in
 ``signoff/pending`` where a row judges them.
 
-- OTA unity-gain frequency with the hold load is 57 to 74 MHz against 80 MHz
-  (``ota`` bench). The constant-gm bias sets gm by a ``res_high_po``
-  resistor, and the high-resistor corner takes about 25% off.
 - The multiplexer node carried up to 0.87 pF at ss, 0 C and 1.7 V against
   0.6 pF before the output pfets grew to 300/0.5 (note 6), which adds more.
   No sizing found by a sweep of the gates met the curvature and
   on-resistance budgets together below 0.68 pF.
-- The output common mode in hold moves with the input common mode. At
-  1.5 V input CM it is 13 to 15 mV above vcm at tt, 9 to 12 mV at ss and 32
-  to 35 mV at ff, against a few mV at 0.3 and 0.9 V (``function`` bench,
-  schematic). The differential output is within 1.6 mV of twice the input
-  there. The cause
-  is not yet isolated; leakage of the joined bottom plates at 1.5 V and the
-  level-dependent charge of S_in are the first suspects.
-- The track time constant with the 1 kOhm source is 5.2 to 5.3 ns against
+- The track time constant with the 1 kOhm source was 5.2 to 5.3 ns against
   5 ns at ss, which still leaves 18 time constants in the 94 ns of track.
+  The dummies of note 9 add about 0.3 pF to each plate, about 0.4 ns more
+  (hand estimate, not simulated).
+
+9. OTA input common mode following the input common mode
+--------------------------------------------------------
+
+The held output common mode moved with the input common mode: at 1.5 V input
+CM it was 13 to 15 mV above vcm at tt, 9 to 12 mV at ss and 32 to 35 mV at
+ff, against a few mV at 0.3 and 0.9 V (``function`` bench, schematic). Probes
+of the same deck at tt showed the cause: the joined bottom plates fell from
+1.5 V to 1.35 V when S_sh closed, and the summing nodes, which hold their
+charge, fell 76 mV with them. The OTA tail then had 0.198 V instead of
+0.26 V, its current changed, and the proportional switched-capacitor CMFB
+passed the change to the output. The pfet of S_sh draws its channel charge,
+about 0.5 pC a plate at 1.5 V, from the floating plates as it closes, while
+S_in, opening just before, leaves about half of its own pfet channel charge
+on each plate. The technique promises a fixed amplifier input common mode,
+so this is a fault of the circuit, not of the bench.
+
+Each plate now carries a pfet dummy of S_sh with drain and source joined,
+driven by phi2, of 32 um2 of channel (64/0.5): the S_sh share of a plate less
+the half that S_in leaves. A first try with the textbook half-size dummies
+(120/0.5) over-corrected, raising the plates 116 mV at 1.5 V CM, because it
+ignored the S_in charge. The phi2 output of the clock driver now has the
+size of phi2_b, since it drives 0.6 pF of dummy gates. With the dummies the
+plates move by -5 to +24 mV over the three input CMs and the summing nodes
+stay within 8 to 25 mV of vcm (probes at tt), and the held output CM is
+within 12 mV of vcm at
+every input CM at tt, ss and ff (``signoff sim signoff/rinth.toml function``
+at each corner, schematic). The plates set only the common mode in hold, so
+the held difference does not change: the function error is 0.91 mV at tt,
+0.68 mV at ss and 1.26 mV at ff.
+
+10. OTA unity-gain frequency, second attempt
+--------------------------------------------
+
+The first cut gave 57.8 MHz at ss and 100 C against the 80 MHz of the
+``ota_gbw`` row. The constant-gm bias sets gm through a ``res_high_po``
+resistor, and the high-resistor corner takes about 25% off. The input pair
+now has 12 fingers a side instead of 8, at the same 12.5 uA a finger, so the
+replica of the trim DAC still matches its density: the tail has 30 fingers
+(300 uA) and each folding source 19 (190 uA), with the cascodes unchanged at
+40 uA. The trim DAC keeps its input-referred step by taking 3/128 of the
+replica's difference current for its LSB instead of 1/64 (1.5 times as much
+for 1.5 times the pair gm), and its common-current return is widened for the
+larger current. Results (schematic): 81.9 MHz and 80.1 degrees at ss and
+100 C (``ota`` bench); trim step 0.530 to 0.551 mV and reach 17.07 mV at tt
+(``trimstep``); settling 53.6 ns worst at ss (``settling``); trimmed offset
+-0.27 to +0.30 mV over 10 mismatch samples at tt (``trim``). The output
+common-mode error of the first sample after reset grew from 1.9 to 5.5 mV at
+tt (6.6 mV at ss, 0.5 mV at ff), inside its 10 mV, because the larger tail
+passes more of the summing-node common-mode step to the output.
+

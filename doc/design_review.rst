@@ -126,3 +126,17 @@ test or run that covers it.
        voltage. trim_dac gains a vcm port.
      - Rows ``trim_step``, ``trim_range_low`` and ``trim_range_high``
        (``trimstep`` bench) at every corner and at 0 and 100 C.
+   * - D1
+     - Found in the first circuit: when S_sh closes, its pfet draws its
+       channel charge from the floating bottom plates, more than S_in has
+       left there. At 1.5 V input CM the plates fell 150 mV, the summing
+       nodes 76 mV, the OTA tail lost 60 mV of its 0.26 V, and the held
+       output CM rose 13 to 35 mV above vcm, so the amplifier input CM
+       followed the input CM after all.
+     - Serious
+     - A pfet dummy of S_sh on each plate, drain and source joined, driven
+       by phi2, sized for the S_sh charge of a plate less the half that
+       S_in leaves (64/0.5); phi2 driven at full size.
+     - Row ``hold_cm`` (project's own): the worst output CM error of the
+       eight held samples of the ``function`` bench, at input CMs of 0.3,
+       0.9 and 1.5 V, every corner.
