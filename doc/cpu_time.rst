@@ -9,17 +9,20 @@ CPU time
 --------------------------
 
 Every simulation runs with ``reltol=1e-4``. The ``function`` bench, 1.8 us of
-whole-circuit transient with the control logic as kit cells, took 97.6 s of
-user CPU at tt on this machine (``signoff sim signoff/rinth.toml function
---corner tt``, schematic), which is about 54 s for each microsecond. This is
-above the 40 s per microsecond that the plan allows, so the full run takes
-longer than planned.
+whole-circuit transient with the control logic as kit cells, took 86.8 s of
+user CPU at tt on an otherwise idle machine (``/usr/bin/time -v signoff sim
+signoff/rinth.toml function --corner tt``, schematic, with the S_sh dummies
+and the 12-finger input pair), which is about 48 s for each microsecond. An
+earlier run of the first cut, with other simulations on the machine, took
+97.6 s, about 54 s for each microsecond. Both are above the 40 s per
+microsecond that the plan allows, so the full run takes longer than planned.
 
 2. Sign-off run
 ---------------
 
 The following table gives the wall time of ``signoff run
-signoff/rinth.toml`` on 8 cores, as the tool reports it.
+signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
+``.ci/run`` in a clean clone with an empty HOME, as it prints it.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +31,19 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it.
      - Spec check
      - Faults
      - Whole CI
-   * - First schematic run
+   * - First cut, ``signoff run`` alone
      - 946 s
      - 44 s
-     - CI_TIME
+     - not run
+   * - First cut with new clocks (03bc7eb), clean-clone CI, failed: hold operating point at tt, 0 C
+     - 798 s
+     - 28 s
+     - 924 s
+   * - Refresh-plate nodeset (54586bf), clean-clone CI, failed: hold operating point at ss, 0 C
+     - 930 s
+     - 34 s
+     - 1074 s
+   * - S_sh dummies, 12-finger input pair, shunt (4b33a32), clean-clone CI, SIGNOFF OPEN
+     - 838 s
+     - 32 s
+     - 974 s

@@ -30,7 +30,44 @@ is `circuits/rinth.spice`.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the hand-written transistor
+netlists with estimated wire loads and the control logic as kit cells. None
+is from a drawn or extracted layout yet, although the specification holds
+gain error, linearity and settling to the extracted layout. The figures are
+those of `build/signoff/rinth/spec/table.md` from `signoff run
+signoff/rinth.toml` in the clean-clone CI run of commit 4b33a32, which ended
+in SIGNOFF OPEN. "Worst" is over the corners that the row names (tt; ss at
+1.71 V; ff at 1.89 V; with the temperatures that the row adds).
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.908 mV | tt | met |
+| function: the same at every corner | ≤ 16 mV | 1.440 mV | ff | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.300 mV | tt, sample 10 | met |
+| gain_error (spec: extracted layout) | ±0.5 % | −0.103 % | ff | met on the schematic only |
+| linearity, 17 levels, end-point line (spec: extracted layout) | ≤ 0.05 % | 0.0327 % | ff, 1.5 V CM | met on the schematic only |
+| settling to 0.5 mV (spec: extracted layout) | ≤ 80 ns | 53.6 ns | ss, 0 C | met on the schematic only |
+| crosstalk, 0 and 90 degrees combined | ≤ −60 dB | −142.5 dB | ss, 100 C | met |
+| power at 5 MS/s | ≤ 2 mW | 0.993 mW | tt | met |
+| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 135.1 uV | ff, 100 C | met |
+| stability_dm, phase margin in hold | ≥ 60 deg | 78.5 deg | ff, 0 C | met |
+| stability_cm, phase margin in hold | ≥ 45 deg | 99.4 deg | tt, 0 C | met |
+| startup of the bias | ≤ 10 us | 2.28 us | ss, 0 C | met |
+| sfdr, model_gain (real-number model) | | | | not built yet |
+| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | not built yet |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 6.58 mV | ss | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 12.2 mV | ss | met |
+| ota_gbw (own) | ≥ 80 MHz | 81.9 MHz | ss, 100 C | met |
+| ota_margin (own) | ≥ 65 deg | 80.1 deg | ss, 100 C | met |
+| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 193.4 Ohm | ss, 0 C | met |
+| reset_switch_resistance (own), S_x and S_o at 0.9 V | ≤ 200 Ohm | 150.1 Ohm | ss, 0 C | met |
+| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 22.7 Ohm | ss, 0 C | met |
+| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −149.8 dB | ff, 100 C | met |
+| trim_step (own) | 0.5115 to 0.5885 mV | 0.525 mV | ss, 0 C | met |
+| trim_range_low / trim_range_high (own) | ≥ 16 mV | 16.89 / 16.83 mV | ss, 0 C | met |
+
+What is not met or not built yet is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
 ## 3. Use
 
