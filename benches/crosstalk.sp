@@ -34,6 +34,8 @@ let vout = v(out_p) - v(out_n)
 let k = 0
 dowhile k < 8
   let tsample = 395e-9 + k*200e-9
+* a failed meas keeps the value set here, which no row can pass
+  let held = 1e3
   meas tran held find vout at=$&tsample
   echo "inphase $&k: $&held 0"
   let k = k + 1
@@ -45,6 +47,8 @@ let vout = v(out_p) - v(out_n)
 let k = 0
 dowhile k < 8
   let tsample = 395e-9 + k*200e-9
+* a failed meas keeps the value set here, which no row can pass
+  let held = 1e3
   meas tran held find vout at=$&tsample
   echo "quadrature $&k: $&held 0"
   let k = k + 1

@@ -82,6 +82,9 @@ let common = vector(8)
 let c = 0
 dowhile c < 8
   let tsample = 395e-9 + c*200e-9
+* a failed meas keeps the value set here, which no row can pass
+  let vdiff = 1e3
+  let vcom  = 1e3
   meas tran vdiff find vout at=$&tsample
   meas tran vcom  find vcom_wave at=$&tsample
   let held[c] = vdiff

@@ -68,6 +68,8 @@ let k = 0
 dowhile k < 17
   let tsample = 395e-9 + k*200e-9
   let vin = -0.4 + 0.05*k
+* a failed meas keeps the value set here, which no row can pass
+  let held = 1e3
   meas tran held find vout at=$&tsample
   echo "level $&k: $&vin $&held"
   let k = k + 1

@@ -66,6 +66,11 @@ else
   if t_last > t_ramp
     let time_us = 1e6*(t_last - t_ramp)
   end
+* a failed meas leaves t_last at -1: reported as never settling
+  if t_last < 0
+    echo "no crossing of the 5% band found"
+    let time_us = 1000
+  end
   echo "time_us = $&time_us"
 end
 .endc
