@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/rinth.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: all control function test signoff clean
+.PHONY: all control function layout test signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -27,6 +27,23 @@ build/control/control.v: rtl/control.sv scripts/synth_control.tcl
 
 build/control.spice: build/control/control.v scripts/control_spice.tcl
 	tclsh scripts/control_spice.tcl build/control/control.v build/control.spice
+
+# ----------------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------------
+# Each script runs in batch Magic in a folder of its own and writes the GDS
+# named by GDS_OUT.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/ota.gds build/gds/cmfb.gds
+
+build/gds/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && GDS_OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< </dev/null >magic.log 2>&1 \
+	    || { tail -n 20 build/layout/$*/magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "$@ was not written" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
