@@ -1,7 +1,6 @@
 * ============================================================================
 * crosstalk.sp    off neighbour at full scale and 2.5 MHz
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.8
 .include ../circuits/leaves.spice
 .include ../circuits/rinth.spice

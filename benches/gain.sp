@@ -1,7 +1,6 @@
 * ============================================================================
 * gain.sp    held-output slope between -350 and +350 mV
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.8
 .include ../circuits/leaves.spice
 .include ../circuits/rinth.spice

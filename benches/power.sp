@@ -1,7 +1,6 @@
 * ============================================================================
 * power.sp    supply power at 5 MS/s, full-scale input
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.8
 .include ../circuits/leaves.spice
 .include ../circuits/rinth.spice

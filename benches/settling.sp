@@ -1,7 +1,6 @@
 * ============================================================================
 * settling.sp    full-scale steps into 2 us holds
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd = 1.8
 .include ../circuits/leaves.spice
 .include ../circuits/rinth.spice

@@ -3,7 +3,6 @@
 * ============================================================================
 .param vdd=1.8
 .param ramp_time=1e-6
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice

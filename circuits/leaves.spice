@@ -9,4 +9,3 @@
 .include trim_dac.spice
 .include clock_driver.spice
 .include ../build/control.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
