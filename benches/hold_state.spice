@@ -59,7 +59,7 @@ cwire_mux_n mux_n vss 45f
 * Core
 * ----------------------------------------------------------------------------
 xsampler mux_p mux_n x_p x_n out_p out_n vcm p1 p1_b p1e p1e_b p2 p2_b vdd vss sampler
-xota ota_in_p ota_in_n out_p out_n cmc_ota trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss ota
+xota x_n x_p ota_out_p ota_out_n cmc_ota trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss ota
 xcmfb out_p out_n vcm vbcm cmc logic0 p1 p1_b p2 p2_b vdd vss cmfb
 xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss bias
 xtrim logic0 logic0 logic0 logic0 logic0 logic1 vbdac vcm trim_p trim_n vdd vss trim_dac
@@ -71,13 +71,17 @@ cadc_n out_n 0 {cadc}
 * ----------------------------------------------------------------------------
 * Loop breaks
 * ----------------------------------------------------------------------------
-* x_p feeds the OTA's in_n. Each break has a series injection (vinj), a
-* probe of the current into the OTA side (vfwd) and a shunt injection (iinj).
-vinj_p break_p x_p       dc 0 ac 0
-vfwd_p break_p ota_in_n  0
+* The differential loop is broken at the OTA outputs, where the OTA side
+* keeps its own output capacitance and the load side keeps Cf, the CMFB, the
+* switches and the ADC. Broken at the OTA gates, the summing node lost the
+* gate capacitance, which overstated the feedback factor. Each break has a
+* series injection (vinj), a probe of the current into the load side (vfwd)
+* and a shunt injection (iinj).
+vinj_p break_p ota_out_p dc 0 ac 0
+vfwd_p break_p out_p     0
 iinj_p 0 break_p         ac 0
-vinj_n break_n x_n       dc 0 ac 0
-vfwd_n break_n ota_in_p  0
+vinj_n break_n ota_out_n dc 0 ac 0
+vfwd_n break_n out_n     0
 iinj_n 0 break_n         ac 0
 vinj_c break_c cmc       dc 0 ac 0
 vfwd_c break_c cmc_ota   0
@@ -108,5 +112,5 @@ ldc_c cmc_settled cmc 1T
 * guess near the solution let the stepping through. The shunt moves the
 * outputs by 0.3 mV at tt and 100 C, where the point converges without it.
 .option rshunt=1e13
-.nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_in_p)=0.9 v(ota_in_n)=0.9
+.nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_out_p)=0.9 v(ota_out_n)=0.9
 .nodeset v(xcmfb.ra_p)=0.9 v(xcmfb.ra_n)=0.9 v(xcmfb.rb_p)=0.68 v(xcmfb.rb_n)=0.68

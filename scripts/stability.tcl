@@ -9,12 +9,12 @@ source [file join $here hold_bench.tcl]
 # ----------------------------------------------------------------------------
 # Four AC runs
 # ----------------------------------------------------------------------------
-# Differential injections go in antiphase on both sides, the common-mode
+# Differential injections go in antiphase at both OTA outputs, the common-mode
 # injection at cmc, first as a series voltage and then as a shunt current.
 set sweep "ac dec 40 10k 5g"
 set control [join [list \
     "alter @vinj_p\[acmag\] = 0.5" "alter @vinj_n\[acmag\] = 0.5" "alter @vinj_n\[acphase\] = 180" $sweep \
-    "let return = v(x_p) - v(x_n)" "let forward = v(break_p) - v(break_n)" \
+    "let return = v(ota_out_p) - v(ota_out_n)" "let forward = v(break_p) - v(break_n)" \
     "wrdata dm_voltage.txt return forward" \
     "alter @vinj_p\[acmag\] = 0" "alter @vinj_n\[acmag\] = 0" \
     "alter @iinj_p\[acmag\] = 0.5" "alter @iinj_n\[acmag\] = 0.5" "alter @iinj_n\[acphase\] = 180" $sweep \
