@@ -3,7 +3,6 @@
 * ============================================================================
 .param vdd=1.8
 .param iref=10u
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/trim_dac.spice
 .option reltol=1e-4
 
@@ -16,14 +15,14 @@ rvcm  vcm_src vcm   100
 
 * Stand-in for the bias block: a vbdac-style diode fed from the bench.
 iref  vdd     vbdac {iref}
-xmref vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref vbdac vbdac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * Copy of the main input pair
 * ----------------------------------------------------------------------------
-xmtail tail_d vbdac 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=30
-+ ad=17.4 as=17.4 pd=137.4 ps=137.4
+xmtail tail_d vbdac 0 0 sky130_fd_pr__nfet_01v8 w=240 l=4 nf=10
++ ad=69.6 as=69.6 pd=485.8 ps=485.8
 vtail  tail tail_d 0
 xmpp trim_n in_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12
 + ad=13.92 as=13.92 pd=102.96 ps=102.96
@@ -88,7 +87,7 @@ foreach v0 0 $vhigh
   alter vc3 dc = $v3
   alter vc4 dc = $v4
   alter vc5 dc = $v5
-  dc vdiff -0.024 0.024 3e-4
+  dc vdiff -0.024 0.024 1e-3
   let vd = v(in_p) - v(in_n)
   let excess = i(vfp) - i(vfn)
   let below = floor(mean(excess lt 0)*length(excess) + 0.5)

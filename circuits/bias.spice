@@ -78,9 +78,10 @@ xbt_n  bt_m   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  
 * ----------------------------------------------------------------------------
 * Trim DAC reference (vbdac)
 * ----------------------------------------------------------------------------
-* diode fixed by the trim DAC, 10 uA at tt
+* diode fixed by the trim DAC, 10 uA at tt; W/L = 2 at L = 4 um, so that its
+* 32 um2 keeps the replica tail of the DAC within about 1 % (sigma)
 xbd_s  bd_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 xbd_c  vbdac  vbpc   bd_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbd    vbdac  vbdac  vss    vss sky130_fd_pr__nfet_01v8 w=2   l=1 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xbd    vbdac  vbdac  vss    vss sky130_fd_pr__nfet_01v8 w=8   l=4 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 .ends bias

@@ -22,43 +22,51 @@ xrd7 rd6   rd7   vss sky130_fd_pr__res_high_po w=0.69 l=70
 xrd8 rd7   vss   vss sky130_fd_pr__res_high_po w=0.69 l=70
 
 * ----------------------------------------------------------------------------
-* Replica of one input-pair finger per side
+* Replica of four input-pair fingers per side
 * ----------------------------------------------------------------------------
-* 2.5 x the 10 uA vbdac diode gives 12.5 uA per finger, the density of the
-* main pair. The pair is unbalanced by 100 mV, large against the offset of a
-* one-finger pair, and the compression of the difference current at that
-* level changes by only a few percent over the corners.
-xmrt rep_s vbdac vss   vss sky130_fd_pr__nfet_01v8     w=5 l=1   nf=2
-+ ad=1.45 as=1.45 pd=11.16 ps=11.16          $ 2.5 x vbdac diode W=2 L=1
-xmr1 rep_d1 vcm   rep_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58            $ main pair finger
-xmr2 rep_d2 rep_g rep_s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58            $ main pair finger
+* 10 x the 10 uA vbdac diode gives 12.5 uA per finger, the density of the
+* main pair. The pair is unbalanced by 100 mV, large against its offset, and
+* the compression of the difference current at that level changes by only a
+* few percent over the corners. Four fingers a side, laid as a common-centroid
+* quad, cut the pair's share of the step spread by two; one finger gave 0.47
+* to 0.60 mV over 10 samples at ss. The tail is at L = 4 um like the vbdac
+* diode, so its 320 um2 keeps the replica current within about 1 % (sigma)
+* of ten diodes.
+xmrt rep_s vbdac vss   vss sky130_fd_pr__nfet_01v8     w=80 l=4   nf=8
++ ad=23.2 as=23.2 pd=164.64 ps=164.64        $ 10 x vbdac diode W=8 L=4
+xmr1 rep_d1 vcm   rep_s vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74          $ four main pair fingers
+xmr2 rep_d2 rep_g rep_s vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74          $ four main pair fingers
 
 * ----------------------------------------------------------------------------
 * Difference current
 * ----------------------------------------------------------------------------
 * PMOS unit W=2 L=2 carries about 1 uA. xmp3 supplies rep_d1 - rep_d2 and is
-* sized near the density of xmp2, so xmp1 and xmp2 see equal Vds.
-xmp2 rep_d2 rep_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=4  m=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 4 units, about 4 uA
-xmp1 rep_d1 rep_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=4  m=4
+* sized near the density of xmp2, so xmp1 and xmp2 see equal Vds. xmp4 takes
+* 12 of the 64 units of xmp3, because with 3 units its 12 um2 set most of the
+* mirror spread.
+xmp2 rep_d2 rep_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=16 m=16
++ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 16 units, about 16 uA
+xmp1 rep_d1 rep_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=16 m=16
 + ad=0.58 as=0.58 pd=4.58 ps=4.58            $ copy of xmp2
-xmp3 rep_d1 rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=16 m=16
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 16 units, about 17 uA
-xmp4 bias   rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=3 m=3
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 3/16 of the difference
+xmp3 rep_d1 rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=64 m=64
++ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 64 units, about 68 uA
+xmp4 bias   rep_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=12 m=12
++ ad=0.58 as=0.58 pd=4.58 ps=4.58            $ 12/64 of the difference
 
 * ----------------------------------------------------------------------------
 * Sink bias
 * ----------------------------------------------------------------------------
 * NMOS unit W=1 L=16 is one LSB (about 0.38 uA), long for matching and
-* for a high output resistance under the steering switch. The LSB is 3/128
-* of the replica's difference current, which is one pair finger's gm times
-* vcm/9. Over the 12 fingers a side of the main pair the input-referred
-* step is then a fixed fraction of vcm, about 0.54 mV.
-xmnb bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 mult=8 m=8
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 8 units, LSB = 3/128 of difference
+* for a high output resistance under the steering switch. The LSB is 3/496
+* of the replica's difference current, which is four pair fingers' gm times
+* vcm/9. Over the 12 fingers a side of the main pair the input-referred step
+* is then a fixed fraction of vcm, about 0.55 mV. 31 diode units in place of
+* 32 raise the step by 3 %, because the step fell to 0.52 mV at ss and 0 C,
+* too near the 16 mV reach under mismatch.
+xmnb bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 mult=31 m=31
++ ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 31 units, LSB = 3/496 of difference
 
 * ----------------------------------------------------------------------------
 * Binary-weighted sinks
