@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/rinth.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: all control function layout test signoff clean
+.PHONY: all control function layout pictures crossings test signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -45,14 +45,35 @@ build/gds/%.gds: layout/%.tcl
 	    || { tail -n 20 build/layout/$*/magic.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "$@ was not written" >&2; exit 1; }
 
+# Small pictures of the built layouts, committed in doc/
+PYTHON_EXE ?= python3
+
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/ota.gds doc/ota_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/cmfb.gds doc/cmfb_layout.png
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench once at ss hot, ff cold at low supply, and with
+# the passives crossed against the transistors. The figures are recorded in
+# doc/crossings.rst by hand from build/crossings/run.log.
+crossings: control
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/crossings.toml --out build/crossings/signoff \
+	    sampler isolation track ota trimstep startup cmfb function >build/crossings/run.log 2>&1; \
+	    status=$$?; cat build/crossings/run.log; exit $$status
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: control
 	tclsh tests/run.tcl
 
-signoff: control
-	$(SIGNOFF) run $(CONFIG)
+signoff: control layout
+	$(SIGNOFF) run signoff/rinth.toml
+	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run signoff/cmfb.toml
 
 clean:
 	rm -rf build spec
