@@ -48,13 +48,4 @@ xsc_n1 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as
 xsc_n2 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_n3 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_trim_p trim_p vss 20f
-cw_trim_n trim_n vss 20f
-cw_out_p  out_p  vss 30f
-cw_out_n  out_n  vss 30f
-cw_tail   tail   vss 10f
-
 .ends ota
