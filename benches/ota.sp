@@ -2,7 +2,6 @@
 * ota.sp    OTA, CMFB and bias in the hold loop
 * ============================================================================
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/bias.spice
@@ -93,6 +92,46 @@ ldc_cm cm_dc cmc_fb 1T
 .nodeset v(vbp)=0.65 v(vbpc)=0.3 v(vbnc)=1.0 v(vbn)=0.7 v(vbcm)=0.68 v(vbtail)=0.75 v(vbdac)=0.78 v(xbias.nref)=0.7 v(xbias.su)=0
 
 * ----------------------------------------------------------------------------
+* Replicas for the saturation check
+* ----------------------------------------------------------------------------
+* The extracted OTA has renumbered devices, so each device group is judged on
+* a replica with the size of ota.spice, whose terminals copy the OTA's node
+* voltages through unity VCVS. The copies draw nothing from the OTA, and the
+* replica sees the same bias, body voltage, corner and temperature, so its
+* vds and vdsat are those of the device it copies. The three cmc sinks of a
+* side share their terminals and one replica.
+ec_in_p   c_in_p   0 in_p        0 1
+ec_in_n   c_in_n   0 in_n        0 1
+ec_out_p  c_out_p  0 out_p       0 1
+ec_out_n  c_out_n  0 out_n       0 1
+ec_trim_p c_trim_p 0 trim_p      0 1
+ec_trim_n c_trim_n 0 trim_n      0 1
+ec_tail   c_tail   0 xota.tail   0 1
+ec_sink_p c_sink_p 0 xota.sink_p 0 1
+ec_sink_n c_sink_n 0 xota.sink_n 0 1
+ec_cmc    c_cmc    0 cmc         0 1
+ec_vbp    c_vbp    0 vbp         0 1
+ec_vbpc   c_vbpc   0 vbpc        0 1
+ec_vbnc   c_vbnc   0 vbnc        0 1
+ec_vbn    c_vbn    0 vbn         0 1
+ec_vbtail c_vbtail 0 vbtail      0 1
+ec_vdd    c_vdd    0 vdd_ota     0 1
+
+xr_in_p  c_trim_n c_in_p   c_tail   0     sky130_fd_pr__nfet_01v8_lvt w=48  l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xr_in_n  c_trim_p c_in_n   c_tail   0     sky130_fd_pr__nfet_01v8_lvt w=48  l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xr_tail  c_tail   c_vbtail 0        0     sky130_fd_pr__nfet_01v8     w=24  l=4   nf=1  ad=6.96 as=6.96 pd=48.58 ps=48.58
+xr_src_p c_trim_p c_vbp    c_vdd    c_vdd sky130_fd_pr__pfet_01v8     w=304 l=1   nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
+xr_src_n c_trim_n c_vbp    c_vdd    c_vdd sky130_fd_pr__pfet_01v8     w=304 l=1   nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
+xr_pc_p  c_out_p  c_vbpc   c_trim_p c_vdd sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xr_pc_n  c_out_n  c_vbpc   c_trim_n c_vdd sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
+xr_nc_p  c_out_p  c_vbnc   c_sink_p 0     sky130_fd_pr__nfet_01v8     w=20  l=1   nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
+xr_nc_n  c_out_n  c_vbnc   c_sink_n 0     sky130_fd_pr__nfet_01v8     w=20  l=1   nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
+xr_sn_p  c_sink_p c_vbn    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr_sn_n  c_sink_n c_vbn    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr_sc_p  c_sink_p c_cmc    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr_sc_n  c_sink_n c_cmc    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
 * Loop breaks
 * ----------------------------------------------------------------------------
 * differential loop at the OTA gates, common-mode loop at cmc; each inductor
@@ -116,24 +155,19 @@ op
 let err_p   = abs(v(out_p) - v(vcm))
 let err_n   = abs(v(out_n) - v(vcm))
 let sat_min = 10
-let sat_min = min(sat_min, abs(@m.xota.xin_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xin_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xin_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xin_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsrc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xsrc_p.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsrc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xsrc_n.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xpc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xpc_p.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xpc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xpc_n.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xnc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xnc_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xnc_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xnc_n.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsn_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsn_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsn_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsn_n.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsc_p1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_p1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsc_p2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_p2.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsc_p3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_p3.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsc_n1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_n1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsc_n2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_n2.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xota.xsc_n3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xsc_n3.msky130_fd_pr__nfet_01v8[vdsat]))
-
+let sat_min = min(sat_min, abs(@m.xr_in_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xr_in_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_in_n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xr_in_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_tail.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_src_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_src_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_src_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_src_n.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_pc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_pc_p.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_pc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_pc_n.msky130_fd_pr__pfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_nc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_nc_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_nc_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_nc_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_sn_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sn_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_sn_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sn_n.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_sc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sc_p.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_min = min(sat_min, abs(@m.xr_sc_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sc_n.msky130_fd_pr__nfet_01v8[vdsat]))
 let op_out_p_v       = v(out_p)
 let op_out_n_v       = v(out_n)
 let op_cmc_v         = v(cmc)
@@ -152,7 +186,7 @@ echo "ibias_ua = $&ibias_ua"
 echo "itotal_ua = $&itotal_ua"
 
 * margins only from an operating point with both outputs within 5 mV of vcm
-* and every OTA device saturated
+* and every OTA device saturated (judged on its replica)
 set op_good = 0
 if (err_p < 5m) & (err_n < 5m) & (sat_min > 0)
   set op_good = 1

@@ -42,9 +42,9 @@ proc max_of {values} { return [tcl::mathfunc::max {*}$values] }
 # lower-left corner of the cell, all from the centre of the gate area.
 set shapes [dict create]
 
-proc device {model w l nf} {
+proc device {model w l nf options} {
     global shapes
-    set key "$model $w $l $nf"
+    set key "$model $w $l $nf $options"
     if {[dict exists $shapes $key]} {
         return [dict get $shapes $key]
     }
@@ -52,7 +52,7 @@ proc device {model w l nf} {
     load scratch
     box 0 0 0 0
     set before [cellname list children scratch]
-    magic::gencell sky130::sky130_fd_pr__$model scratch[dict size $shapes] w $w l $l nf $nf guard 0
+    magic::gencell sky130::sky130_fd_pr__$model scratch[dict size $shapes] w $w l $l nf $nf guard 0 {*}$options
     set name ""
     foreach child [cellname list children scratch] {
         if {[lsearch -exact $before $child] < 0} { set name $child }
@@ -92,10 +92,12 @@ proc device {model w l nf} {
 # form {=net} marks a dummy, whose strips and gate are shorted on metal1.
 # tracks gives the metal2 track of each strip net, as an offset from the
 # row centre; gates gives each gate net a side (top or bottom).
-# extend gives x positions that a track or bar must reach.
+# extend gives x positions that a track or bar must reach, drops gives the
+# y of a tap band that the strips of a net reach on metal1, and options go
+# to the generator.
 set gap 0.8
 
-proc row {model w l y units tracks gates extend} {
+proc row {model w l y units tracks gates extend {drops {}} {options {}}} {
     global gap
 
     set total [expr {-$gap}]
@@ -110,7 +112,7 @@ proc row {model w l y units tracks gates extend} {
     set left [expr {-$total / 2.0}]
     foreach unit $units {
         lassign $unit nf strip_nets gate_nets
-        set shape [device $model $w $l $nf]
+        set shape [device $model $w $l $nf $options]
         set pitch [expr {$l + 0.29}]
         set width [expr {$nf * $pitch + 0.29}]
         set x [expr {$left + $width / 2.0}]
@@ -132,8 +134,13 @@ proc row {model w l y units tracks gates extend} {
 
         if {[string index [lindex $gate_nets 0] 0] eq "="} {
             set net [string range [lindex $gate_nets 0] 1 end]
-            rect metal1 [expr {$first_strip - 0.115}] [expr {$y - $contact - 0.05}] \
-                        [expr {$first_strip + $pitch + 0.115}] [expr {$y + $contact + 0.05}]
+            set y0 [expr {$y - $contact - 0.05}]
+            set y1 [expr {$y + $contact + 0.05}]
+            if {[dict exists $drops $net]} {
+                set y0 [expr {min($y0, [dict get $drops $net])}]
+                set y1 [expr {max($y1, [dict get $drops $net])}]
+            }
+            rect metal1 [expr {$first_strip - 0.115}] $y0 [expr {$first_strip + $pitch + 0.115}] $y1
         } else {
             set k 0
             foreach net $gate_nets {
@@ -145,8 +152,15 @@ proc row {model w l y units tracks gates extend} {
         set left [expr {$left + $width + $gap}]
     }
 
-    # source and drain tracks
+    # strips dropped on metal1 to a tap, and source and drain tracks
     dict for {net xs} $strips {
+        if {[dict exists $drops $net]} {
+            set target [dict get $drops $net]
+            foreach x $xs {
+                rect metal1 [expr {$x - 0.115}] [expr {min($y, $target)}] [expr {$x + 0.115}] [expr {max($y, $target)}]
+            }
+        }
+        if {![dict exists $tracks $net]} { continue }
         set track_y [expr {$y + [dict get $tracks $net]}]
         foreach x $xs { via1 $x $track_y }
         set reach $xs
@@ -231,6 +245,16 @@ set y_ncas   40.0
 set y_pcas   53.6
 set y_psrc   69.3
 
+# Track offsets from the row centres. The folding nodes and the outputs
+# keep their contacts to the middle of the PMOS fingers (diffcov), which
+# takes fringe capacitance off them, so their tracks sit near the centre.
+set t_pair      1.6
+set t_ncas_out  2.0
+set t_ncas_sink 0.7
+set t_pcas_trim 0.8
+set t_pcas_out  2.5
+set t_psrc      1.2
+
 set x_trim   3.0
 set x_out    6.0
 set x_sink   9.0
@@ -243,6 +267,8 @@ set y_ring1  82.6
 set x_nring  29.2
 set y_nring0 45.9
 set y_nring1 80.0
+set y_ptap   44.5
+set y_ntap   59.8
 
 load ota
 units microns
@@ -263,7 +289,7 @@ row nfet_01v8 24 4 $y_tail \
 # Groups of three fingers, ABBA over BAAB. A (in_p) drains trim_n and
 # B (in_n) drains trim_p. The end dummies sit on the tail.
 set dummy_tail [list 1 {tail tail} {=tail}]
-set pair_tracks {trim_n -1.2 tail 0.0 trim_p 1.2}
+set pair_tracks [list trim_n -$t_pair tail 0.0 trim_p $t_pair]
 set pair_extend [list tail [list -$x_tail $x_tail] trim_n [list -$x_trim] trim_p [list $x_trim] \
                       in_n [list -$x_in $x_in]]
 
@@ -300,22 +326,23 @@ set cascode_n [list 2 {sink_n out_n sink_n} {vbnc vbnc}]
 set cascode_p [list 2 {sink_p out_p sink_p} {vbnc vbnc}]
 row nfet_01v8 5 1 $y_ncas [list \
     $dummy_vss $cascode_n $cascode_p $cascode_n $cascode_p $dummy_vss] \
-    {sink_n -2.0 out_n -1.0 vss 0.0 out_p 1.0 sink_p 2.0} {vbnc top} \
-    [list vss [list -$x_ring $x_ring] sink_n [list -$x_sink] sink_p [list $x_sink] \
-          out_n [list -$x_out] out_p [list $x_out]]
+    [list out_n -$t_ncas_out sink_n -$t_ncas_sink sink_p $t_ncas_sink out_p $t_ncas_out] {vbnc top} \
+    [list sink_n [list -$x_sink] sink_p [list $x_sink] out_n [list -$x_out] out_p [list $x_out]] \
+    [list vss $y_ptap]
 
 # ----------------------------------------------------------------------------
 # PMOS cascodes and folding sources
 # ----------------------------------------------------------------------------
 set dummy_vdd [list 1 {vdd vdd} {=vdd}]
-set cascode_n [list 2 {trim_n out_n trim_n} {vbpc vbpc}]
-set cascode_p [list 2 {trim_p out_p trim_p} {vbpc vbpc}]
+# Outputs on the outer strips, so the folding nodes carry half the junction
+set cascode_n [list 2 {out_n trim_n out_n} {vbpc vbpc}]
+set cascode_p [list 2 {out_p trim_p out_p} {vbpc vbpc}]
 row pfet_01v8 10 1 $y_pcas [list \
     $dummy_vdd $cascode_n $cascode_p $cascode_n $cascode_p \
     $cascode_n $cascode_p $cascode_n $cascode_p $dummy_vdd] \
-    {out_n -4.0 trim_n -2.0 vdd 0.0 trim_p 2.0 out_p 4.0} {vbpc bottom} \
-    [list vdd [list -$x_nring $x_nring] trim_n [list -$x_trim] trim_p [list $x_trim] \
-          out_n [list -$x_out] out_p [list $x_out]]
+    [list trim_n -$t_pcas_trim out_n -$t_pcas_out out_p $t_pcas_out trim_p $t_pcas_trim] {vbpc bottom} \
+    [list trim_n [list -$x_trim] trim_p [list $x_trim] out_n [list -$x_out] out_p [list $x_out]] \
+    [list vdd [expr {$y_nring0 + 0.4}]] {viasrc 25 viadrn 60}
 
 # 38 fingers in one diffusion: drains shared in pairs, trim_n and trim_p
 # alternating, with one single finger of each side at the ends.
@@ -329,25 +356,28 @@ for {set k 0} {$k <= 38} {incr k} {
 }
 row pfet_01v8 16 1 $y_psrc [list \
     $dummy_vdd [list 38 $source_strips [repeat vbp 38]] $dummy_vdd] \
-    {trim_n -4.0 vdd 0.0 trim_p 4.0} {vbp top} \
-    [list vdd [list -$x_nring $x_nring] trim_n [list -$x_trim] trim_p [list $x_trim]]
+    [list trim_n -$t_psrc trim_p $t_psrc] {vbp top} \
+    [list trim_n [list -$x_trim] trim_p [list $x_trim]] \
+    [list vdd $y_ntap] {botc 0 viadrn 20}
 
 # ----------------------------------------------------------------------------
 # Vertical nets on metal3
 # ----------------------------------------------------------------------------
 foreach {x y0 y1 ys} [list \
-    $x_trim $y_pair_b [expr {$y_psrc + 4.0}] \
-        [list [expr {$y_pair_b + 1.2}] [expr {$y_pair_a + 1.2}] [expr {$y_pcas + 2.0}] [expr {$y_psrc + 4.0}]] \
-    -$x_trim [expr {$y_pair_b - 1.2}] [expr {$y_psrc - 4.0}] \
-        [list [expr {$y_pair_b - 1.2}] [expr {$y_pair_a - 1.2}] [expr {$y_pcas - 2.0}] [expr {$y_psrc - 4.0}]] \
-    $x_out [expr {$y_ncas + 1.0}] [expr {$y_pcas + 4.0}] \
-        [list [expr {$y_ncas + 1.0}] [expr {$y_pcas + 4.0}]] \
-    -$x_out [expr {$y_ncas - 1.0}] [expr {$y_pcas - 4.0}] \
-        [list [expr {$y_ncas - 1.0}] [expr {$y_pcas - 4.0}]] \
-    $x_sink [expr {$y_sink + 1.5}] [expr {$y_ncas + 2.0}] \
-        [list [expr {$y_sink + 1.5}] [expr {$y_ncas + 2.0}]] \
-    -$x_sink [expr {$y_sink - 1.5}] [expr {$y_ncas - 2.0}] \
-        [list [expr {$y_sink - 1.5}] [expr {$y_ncas - 2.0}]] \
+    $x_trim $y_pair_b [expr {$y_psrc + $t_psrc}] \
+        [list [expr {$y_pair_b + $t_pair}] [expr {$y_pair_a + $t_pair}] \
+              [expr {$y_pcas + $t_pcas_trim}] [expr {$y_psrc + $t_psrc}]] \
+    -$x_trim [expr {$y_pair_b - $t_pair}] [expr {$y_psrc - $t_psrc}] \
+        [list [expr {$y_pair_b - $t_pair}] [expr {$y_pair_a - $t_pair}] \
+              [expr {$y_pcas - $t_pcas_trim}] [expr {$y_psrc - $t_psrc}]] \
+    $x_out [expr {$y_ncas + $t_ncas_out}] [expr {$y_pcas + $t_pcas_out}] \
+        [list [expr {$y_ncas + $t_ncas_out}] [expr {$y_pcas + $t_pcas_out}]] \
+    -$x_out [expr {$y_ncas - $t_ncas_out}] [expr {$y_pcas - $t_pcas_out}] \
+        [list [expr {$y_ncas - $t_ncas_out}] [expr {$y_pcas - $t_pcas_out}]] \
+    $x_sink [expr {$y_sink + 1.5}] [expr {$y_ncas + $t_ncas_sink}] \
+        [list [expr {$y_sink + 1.5}] [expr {$y_ncas + $t_ncas_sink}]] \
+    -$x_sink [expr {$y_sink - 1.5}] [expr {$y_ncas - $t_ncas_sink}] \
+        [list [expr {$y_sink - 1.5}] [expr {$y_ncas - $t_ncas_sink}]] \
     $x_tail [expr {$y_tail + 6.0}] $y_pair_a \
         [list [expr {$y_tail + 6.0}] $y_pair_b $y_pair_a] \
     -$x_tail [expr {$y_tail + 6.0}] $y_pair_a \
@@ -369,14 +399,10 @@ ring psubdiff psubdiffcont [expr {-$x_ring - 0.4}] $y_ring0 [expr {$x_ring + 0.4
 
 # Extra bands between rows keep every diffusion within 15 um of a tap.
 band psubdiff psubdiffcont [expr {-$x_ring - 0.4}] 13.2 [expr {$x_ring + 0.4}] 14.0
-band psubdiff psubdiffcont [expr {-$x_ring - 0.4}] 44.1 [expr {$x_ring + 0.4}] 44.9
-band nsubdiff nsubdiffcont [expr {-$x_nring - 0.4}] 59.4 [expr {$x_nring + 0.4}] 60.2
+band psubdiff psubdiffcont [expr {-$x_ring - 0.4}] [expr {$y_ptap - 0.4}] [expr {$x_ring + 0.4}] [expr {$y_ptap + 0.4}]
+band nsubdiff nsubdiffcont [expr {-$x_nring - 0.4}] [expr {$y_ntap - 0.4}] [expr {$x_nring + 0.4}] [expr {$y_ntap + 0.4}]
 
-foreach y [list $y_pcas $y_psrc] {
-    via1 -$x_nring $y
-    via1 $x_nring $y
-}
-foreach y [list [expr {$y_tail - 6.0}] $y_sink $y_ncas] {
+foreach y [list [expr {$y_tail - 6.0}] $y_sink] {
     via1 -$x_ring $y
     via1 $x_ring $y
 }
