@@ -37,9 +37,10 @@ proc max_of {values} { return [tcl::mathfunc::max {*}$values] }
 # ----------------------------------------------------------------------------
 # Device cells
 # ----------------------------------------------------------------------------
-# The kit generator centres its cell, so the gate area is measured once per
-# size: half width, half height, top of the upper poly contact, and the
-# lower-left corner of the cell, all from the centre of the gate area.
+# The generator centres its cell, not the gate area, which moves when a row
+# of poly contacts is left out. So each cell is measured once: half width of
+# the gate area, top of the upper poly contact, and lower-left corner of the
+# cell, all from the centre of the gate area.
 set shapes [dict create]
 
 proc device {model w l nf options} {
@@ -72,9 +73,8 @@ proc device {model w l nf options} {
 
     set centre_x [expr {($gate_x0 + $gate_x1) / 2.0}]
     set centre_y [expr {($gate_y0 + $gate_y1) / 2.0}]
-    set shape [dict create name $name l $l nf $nf \
+    set shape [dict create name $name \
         half_width  [expr {($gate_x1 - $gate_x0) / 2.0}] \
-        half_height [expr {($gate_y1 - $gate_y0) / 2.0}] \
         contact     [expr {$contact_y1 - $centre_y}] \
         corner_x    [expr {$cell_x0 - $centre_x}] \
         corner_y    [expr {$cell_y0 - $centre_y}]]
@@ -117,7 +117,6 @@ proc row {model w l y units tracks gates extend {drops {}} {options {}}} {
         set width [expr {$nf * $pitch + 0.29}]
         set x [expr {$left + $width / 2.0}]
         set half_width [dict get $shape half_width]
-        set half_height [dict get $shape half_height]
         set contact [dict get $shape contact]
 
         set corner_x [on_grid [expr {$x + [dict get $shape corner_x]}]]
@@ -186,7 +185,6 @@ proc row {model w l y units tracks gates extend {drops {}} {options {}}} {
         if {[dict exists $extend $net]} { lappend xs {*}[dict get $extend $net] }
         track [expr {[min_of $xs] - 0.13}] [expr {[max_of $xs] + 0.13}] $bar_y
     }
-    return [expr {$total / 2.0}]
 }
 
 # Strip and track helpers for the interleaved rows
@@ -245,9 +243,10 @@ set y_ncas   40.0
 set y_pcas   53.6
 set y_psrc   69.3
 
-# Track offsets from the row centres. The folding nodes and the outputs
-# keep their contacts to the middle of the PMOS fingers (diffcov), which
-# takes fringe capacitance off them, so their tracks sit near the centre.
+# Track offsets from the row centres. In the PMOS rows the strips of
+# trim_p and trim_n carry metal1 only over the middle of the finger (viasrc,
+# viadrn), which takes fringe capacitance off the folding nodes, so their
+# tracks sit near the row centre.
 set t_pair      1.6
 set t_ncas_out  2.0
 set t_ncas_sink 0.7
