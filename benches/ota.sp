@@ -213,6 +213,7 @@ let f_dm  = -1
 meas ac f_gbw when adm_db=0 fall=1
 meas ac f_dm  when dm_db=0  fall=1
 if (f_gbw > 0) & (f_dm > 0) & (op_good > 0)
+  let ph_dm = 1000
   meas ac ph_dm find dm_ph at=f_dm
   let gbw_mhz     = f_gbw/1e6
   let dm_ugf_mhz  = f_dm/1e6
@@ -237,6 +238,7 @@ let cm_ph   = 180/pi*cph(loop_cm)
 let f_cm    = -1
 meas ac f_cm when cm_db=0 fall=1
 if (f_cm > 0) & (op_good > 0)
+  let ph_cm = 1000
   meas ac ph_cm find cm_ph at=f_cm
   let cm_ugf_mhz = f_cm/1e6
   let cm_pm_deg  = 180 + ph_cm
