@@ -86,7 +86,7 @@ proc device {model w l nf options} {
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-# A row is a list of units {nf strip-nets gate-nets}, placed left to right
+# A row is a list of units {nf strip-nets gate-nets ?options?}, placed left to right
 # with 0.8 um between diffusions, which keeps the implants of
 # neighbouring cells apart, and centred on x = 0. A gate list of the
 # form {=net} marks a dummy, whose strips and gate are shorted on metal1.
@@ -111,8 +111,8 @@ proc row {model w l y units tracks gates extend {drops {}} {options {}}} {
     set fingers [dict create]
     set left [expr {-$total / 2.0}]
     foreach unit $units {
-        lassign $unit nf strip_nets gate_nets
-        set shape [device $model $w $l $nf $options]
+        lassign $unit nf strip_nets gate_nets unit_options
+        set shape [device $model $w $l $nf [concat $options $unit_options]]
         set pitch [expr {$l + 0.29}]
         set width [expr {$nf * $pitch + 0.29}]
         set x [expr {$left + $width / 2.0}]
@@ -200,6 +200,16 @@ proc repeat {net count} {
     return [lrepeat $count $net]
 }
 
+# Drops that run the strips of the given nets from the row centre to their
+# own tracks
+proc to_tracks {y tracks nets} {
+    set drops {}
+    foreach net $nets {
+        lappend drops $net [expr {$y + [dict get $tracks $net]}]
+    }
+    return $drops
+}
+
 # ----------------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------------
@@ -243,16 +253,18 @@ set y_ncas   40.0
 set y_pcas   53.6
 set y_psrc   69.3
 
-# Track offsets from the row centres. In the PMOS rows the strips of
-# trim_p and trim_n carry metal1 only over the middle of the finger (viasrc,
-# viadrn), which takes fringe capacitance off the folding nodes, so their
-# tracks sit near the row centre.
+# Track offsets from the row centres. Strips of the signal nets get metal1
+# from the generator only near the row centre (viasrc, viadrn) and run on to
+# their own tracks, the n side below the centre and the p side above. No
+# track then crosses a strip of the other side, which keeps the coupling
+# between the halves and the fringe on the folding nodes low. Strips on tail
+# and vdd keep full metal, because source resistance is not extracted.
 set t_pair      1.6
 set t_ncas_out  2.0
-set t_ncas_sink 0.7
-set t_pcas_trim 0.8
+set t_ncas_sink 0.9
+set t_pcas_trim 1.0
 set t_pcas_out  2.5
-set t_psrc      1.2
+set t_psrc      2.0
 
 set x_trim   3.0
 set x_out    6.0
@@ -294,19 +306,21 @@ set pair_extend [list tail [list -$x_tail $x_tail] trim_n [list -$x_trim] trim_p
 
 row nfet_01v8_lvt 4 0.5 $y_pair_b [list \
     $dummy_tail \
-    [list 3 {tail trim_p tail trim_p} [repeat in_n 3]] \
-    [list 6 [alternate tail trim_n 7] [repeat in_p 6]] \
-    [list 3 {trim_p tail trim_p tail} [repeat in_n 3]] \
+    [list 3 {tail trim_p tail trim_p} [repeat in_n 3] {viasrc 25}] \
+    [list 6 [alternate tail trim_n 7] [repeat in_p 6] {viasrc 25}] \
+    [list 3 {trim_p tail trim_p tail} [repeat in_n 3] {viadrn 25}] \
     $dummy_tail] \
-    $pair_tracks {in_p top in_n bottom} $pair_extend
+    $pair_tracks {in_p top in_n bottom} $pair_extend \
+    [to_tracks $y_pair_b $pair_tracks {trim_n trim_p}]
 
 row nfet_01v8_lvt 4 0.5 $y_pair_a [list \
     $dummy_tail \
-    [list 3 {tail trim_n tail trim_n} [repeat in_p 3]] \
-    [list 6 [alternate tail trim_p 7] [repeat in_n 6]] \
-    [list 3 {trim_n tail trim_n tail} [repeat in_p 3]] \
+    [list 3 {tail trim_n tail trim_n} [repeat in_p 3] {viasrc 25}] \
+    [list 6 [alternate tail trim_p 7] [repeat in_n 6] {viasrc 25}] \
+    [list 3 {trim_n tail trim_n tail} [repeat in_p 3] {viadrn 25}] \
     $dummy_tail] \
-    $pair_tracks {in_p bottom in_n top} $pair_extend
+    $pair_tracks {in_p bottom in_n top} $pair_extend \
+    [to_tracks $y_pair_a $pair_tracks {trim_n trim_p}]
 
 # ----------------------------------------------------------------------------
 # NMOS sinks and cascodes
@@ -323,11 +337,13 @@ row nfet_01v8 5 1 $y_sink [list \
 
 set cascode_n [list 2 {sink_n out_n sink_n} {vbnc vbnc}]
 set cascode_p [list 2 {sink_p out_p sink_p} {vbnc vbnc}]
+set ncas_tracks [list out_n -$t_ncas_out sink_n -$t_ncas_sink sink_p $t_ncas_sink out_p $t_ncas_out]
 row nfet_01v8 5 1 $y_ncas [list \
     $dummy_vss $cascode_n $cascode_p $cascode_n $cascode_p $dummy_vss] \
-    [list out_n -$t_ncas_out sink_n -$t_ncas_sink sink_p $t_ncas_sink out_p $t_ncas_out] {vbnc top} \
+    $ncas_tracks {vbnc top} \
     [list sink_n [list -$x_sink] sink_p [list $x_sink] out_n [list -$x_out] out_p [list $x_out]] \
-    [list vss $y_ptap]
+    [concat [list vss $y_ptap] [to_tracks $y_ncas $ncas_tracks {out_n sink_n sink_p out_p}]] \
+    {viasrc 20 viadrn 20}
 
 # ----------------------------------------------------------------------------
 # PMOS cascodes and folding sources
@@ -336,12 +352,14 @@ set dummy_vdd [list 1 {vdd vdd} {=vdd}]
 # Outputs on the outer strips, so the folding nodes carry half the junction
 set cascode_n [list 2 {out_n trim_n out_n} {vbpc vbpc}]
 set cascode_p [list 2 {out_p trim_p out_p} {vbpc vbpc}]
+set pcas_tracks [list out_n -$t_pcas_out trim_n -$t_pcas_trim trim_p $t_pcas_trim out_p $t_pcas_out]
 row pfet_01v8 10 1 $y_pcas [list \
     $dummy_vdd $cascode_n $cascode_p $cascode_n $cascode_p \
     $cascode_n $cascode_p $cascode_n $cascode_p $dummy_vdd] \
-    [list trim_n -$t_pcas_trim out_n -$t_pcas_out out_p $t_pcas_out trim_p $t_pcas_trim] {vbpc bottom} \
+    $pcas_tracks {vbpc bottom} \
     [list trim_n [list -$x_trim] trim_p [list $x_trim] out_n [list -$x_out] out_p [list $x_out]] \
-    [list vdd [expr {$y_nring0 + 0.4}]] {viasrc 25 viadrn 60}
+    [concat [list vdd [expr {$y_nring0 + 0.4}]] [to_tracks $y_pcas $pcas_tracks {out_n trim_n trim_p out_p}]] \
+    {viasrc 10 viadrn 10}
 
 # 38 fingers in one diffusion: drains shared in pairs, trim_n and trim_p
 # alternating, with one single finger of each side at the ends.
@@ -353,11 +371,13 @@ for {set k 0} {$k <= 38} {incr k} {
         lappend source_strips [expr {($k / 2) % 2 ? "trim_p" : "trim_n"}]
     }
 }
+set psrc_tracks [list trim_n -$t_psrc trim_p $t_psrc]
 row pfet_01v8 16 1 $y_psrc [list \
     $dummy_vdd [list 38 $source_strips [repeat vbp 38]] $dummy_vdd] \
-    [list trim_n -$t_psrc trim_p $t_psrc] {vbp top} \
+    $psrc_tracks {vbp top} \
     [list trim_n [list -$x_trim] trim_p [list $x_trim]] \
-    [list vdd $y_ntap] {botc 0 viadrn 20}
+    [concat [list vdd $y_ntap] [to_tracks $y_psrc $psrc_tracks {trim_n trim_p}]] \
+    {botc 0 viadrn 10}
 
 # ----------------------------------------------------------------------------
 # Vertical nets on metal3
