@@ -62,10 +62,18 @@ proc hold_bench::ota_devices {netlist} {
             break
         }
         if {$inside && [string index [lindex $words 0] 0] eq "x"} {
+            lassign [lrange $words 1 3] drain gate source
             foreach word [lrange $words 1 end] {
-                if {[regexp {^sky130_fd_pr__[np]fet_\w+$} $word]} {
-                    lappend devices "m.xota.[lindex $words 0].m$word"
+                if {![regexp {^sky130_fd_pr__[np]fet_\w+$} $word]} {
+                    continue
                 }
+                # A dummy finger of the drawn OTA has drain, gate and
+                # source on one net. It carries no signal and has no
+                # saturation to check.
+                if {$drain eq $gate && $gate eq $source} {
+                    continue
+                }
+                lappend devices "m.xota.[lindex $words 0].m$word"
             }
         }
     }
@@ -121,13 +129,19 @@ proc hold_bench::write_deck {name parameters control {lines {}}} {
 
 proc hold_bench::run {deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set messages [file rootname $deck].err
+    # Notes on stderr would land inside printed lines if both streams
+    # shared one file, so they are kept apart and both are scanned.
+    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
         error "hold_bench: ngspice failed on $deck: $message"
     }
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach line [split $text "\n"] {
+    set handle [open $messages r]
+    set errors [read $handle]
+    close $handle
+    foreach line [split "$text\n$errors" "\n"] {
         if {[regexp -nocase {^\s*error|simulation interrupted|no such vector|singular matrix} $line]} {
             error "hold_bench: $deck: $line"
         }
