@@ -57,9 +57,4 @@ xro_np out_n reset_b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.1
 xrc_n   cmc   reset   vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc_p   cmc   reset_b vbcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_cmc cmc vss 10f
-
 .ends cmfb
