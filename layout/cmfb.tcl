@@ -64,51 +64,21 @@ proc pin {name layer x y} {
     port make
 }
 
-# Place a kit device with its origin at x y.
-proc device {name x y dev args} {
+# Place a kit device with its origin at x y, mirrored left to right when
+# flip is set.
+proc device {name x y flip dev args} {
     box 0 0 0 0
     magic::gencell sky130::$dev $name {*}$args
     set def [instance list celldef $name]
     select cell $name
     delete
-    getcell $def child 0 0 parent ${x}um ${y}um
+    if {$flip} {
+        getcell $def h child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $def child 0 0 parent ${x}um ${y}um
+    }
     select clear
 }
-
-# ----------------------------------------------------------------------------
-# Floor plan
-# ----------------------------------------------------------------------------
-set mim_pitch 7.5
-set mim_x0    5.355
-set mim_y     15.125
-set mim_half  2.625
-
-# S/D channel, one met2 track per net; the top track is kept free
-set track_a_top 11.5
-set tracks_a {spare cmc rb_p rb_n ra_p ra_n out_p out_n vcm vbcm reset_b vdd vss}
-set i 0
-foreach net $tracks_a {
-    set ya($net) [expr {$track_a_top - 0.6 * $i}]
-    incr i
-}
-
-# gate channel
-set track_b_top -3.9
-set tracks_b {phi1 phi1_b phi2 phi2_b reset reset_b}
-set i 0
-foreach net $tracks_b {
-    set yb($net) [expr {$track_b_top - 0.6 * $i}]
-    incr i
-}
-
-set ring_left   0.5
-set ring_right  78.0
-set ring_bottom -7.9
-set ring_top    18.9
-set well_left   29.0
-set well_right  58.1
-set well_bottom -3.5
-set well_top    3.6
 
 # x span of each net on its track
 proc touch {net x} {
@@ -122,10 +92,51 @@ proc touch {net x} {
 }
 
 # ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+# The block is mirror symmetric about x_mid, with the p side on the left and
+# the n side on the right. ra_p and ra_n share one track, split at the
+# middle, and so do rb_p and rb_n, so that the floating refresh nodes see the
+# same neighbours on both sides.
+set mim_pitch 7.5
+set mim_x0    5.355
+set mim_half  2.625
+set x_mid     [expr {$mim_x0 + 4.5 * $mim_pitch}]
+
+# S/D channel, top track kept free
+set tracks_a {spare cmc vdd out_p out_n vcm ra vbcm rb vss reset_b}
+set track_a_bottom 4.3
+set i [llength $tracks_a]
+foreach net $tracks_a {
+    incr i -1
+    set ya($net) [expr {$track_a_bottom + 0.6 * $i}]
+}
+foreach net {ra_p ra_n} {set ya($net) $ya(ra)}
+foreach net {rb_p rb_n} {set ya($net) $ya(rb)}
+set mim_y [expr {$ya(spare) + 1.0 + $mim_half}]
+
+# gate channel
+set tracks_b {phi1 phi1_b phi2 phi2_b reset reset_b}
+set i 0
+foreach net $tracks_b {
+    set yb($net) [expr {-3.9 - 0.6 * $i}]
+    incr i
+}
+
+set ring_left   0.5
+set ring_right  [expr {2 * $x_mid - $ring_left}]
+set ring_bottom -7.9
+set ring_top    [expr {$mim_y + $mim_half + 1.15}]
+set well_half   14.2
+set well_bottom -3.5
+set well_top    3.6
+set tap_half    13.6
+
+# ----------------------------------------------------------------------------
 # MIM row
 # ----------------------------------------------------------------------------
 # name, top plate, bottom plate; p and n sense units alternate between the
-# refresh units
+# refresh units, and the right half is mirrored
 set mims {
     cr_p  rb_p ra_p
     cc_p1 cmc  out_p
@@ -141,16 +152,18 @@ set mims {
 set i 0
 foreach {name top bottom} $mims {
     set x [expr {$mim_x0 + $mim_pitch * $i}]
-    device x$name $x $mim_y sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85
+    set flip [expr {$i >= 5}]
+    set side [expr {$flip ? -1 : 1}]
+    device x$name $x $mim_y $flip sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85
 
     # top plate through met4, landing on met2
-    set xt [expr {$x - 0.73}]
+    set xt [expr {$x - 0.73 * $side}]
     vwire metal4 $xt [expr {$mim_y - 1.5}] $ya($top) 0.6
     via32 $xt $ya($top)
     touch $top $xt
 
     # bottom plate through met3
-    set xb [expr {$x + 2.6}]
+    set xb [expr {$x + 2.6 * $side}]
     vwire metal3 $xb [expr {$mim_y - $mim_half + 0.1}] [expr {$ya($bottom) - 0.17}] 0.4
     via2 $xb $ya($bottom)
     touch $bottom $xb
@@ -160,36 +173,6 @@ foreach {name top bottom} $mims {
 # ----------------------------------------------------------------------------
 # Switch row
 # ----------------------------------------------------------------------------
-# name, device, w, l, column pitch offset, drain, gate, source
-set nfets {
-    s1a_pn nfet_01v8_lvt 1    0.15 ra_p    phi1    vcm
-    s1b_pn nfet_01v8_lvt 1    0.15 rb_p    phi1    vbcm
-    s2a_pn nfet_01v8_lvt 1    0.15 ra_p    phi2    out_p
-    s2b_pn nfet_01v8_lvt 1    0.15 rb_p    phi2    cmc
-    ro_pn  nfet_01v8_lvt 4    0.15 out_p   reset   vcm
-    rc_n   nfet_01v8_lvt 1    0.15 cmc     reset   vbcm
-    rst_i  nfet_01v8     0.42 0.15 reset_b reset   vss
-    ro_nn  nfet_01v8_lvt 4    0.15 out_n   reset   vcm
-    s2b_nn nfet_01v8_lvt 1    0.15 rb_n    phi2    cmc
-    s2a_nn nfet_01v8_lvt 1    0.15 ra_n    phi2    out_n
-    s1b_nn nfet_01v8_lvt 1    0.15 rb_n    phi1    vbcm
-    s1a_nn nfet_01v8_lvt 1    0.15 ra_n    phi1    vcm
-}
-set pfets {
-    rst_ip pfet_01v8     1    0.15 reset_b reset   vdd
-    s1a_pp pfet_01v8_lvt 1    0.35 ra_p    phi1_b  vcm
-    s1b_pp pfet_01v8_lvt 1    0.35 rb_p    phi1_b  vbcm
-    s2a_pp pfet_01v8_lvt 1    0.35 ra_p    phi2_b  out_p
-    s2b_pp pfet_01v8_lvt 1    0.35 rb_p    phi2_b  cmc
-    ro_pp  pfet_01v8_lvt 4    0.35 out_p   reset_b vcm
-    rc_p   pfet_01v8_lvt 1    0.35 cmc     reset_b vbcm
-    ro_np  pfet_01v8_lvt 4    0.35 out_n   reset_b vcm
-    s2b_np pfet_01v8_lvt 1    0.35 rb_n    phi2_b  cmc
-    s2a_np pfet_01v8_lvt 1    0.35 ra_n    phi2_b  out_n
-    s1b_np pfet_01v8_lvt 1    0.35 rb_n    phi1_b  vbcm
-    s1a_np pfet_01v8_lvt 1    0.35 ra_n    phi1_b  vcm
-}
-
 # source and drain columns, and gate pad centre, by device and width
 array set column {nfet_01v8_lvt 0.22 pfet_01v8_lvt 0.32 nfet_01v8 0.22 pfet_01v8 0.22}
 array set gate_y {
@@ -198,12 +181,14 @@ array set gate_y {
     nfet_01v8,0.42  -0.33  pfet_01v8,1     -0.64
 }
 
+# The drain column faces the block's edge, so the n side mirrors the p side.
 proc place_switch {name x dev w l drain gate source} {
-    global column gate_y ya yb
-    device x$name $x 0 sky130_fd_pr__$dev w $w l $l nf 1 guard 0 topc 0 botc 1
+    global column gate_y ya yb x_mid
+    device x$name $x 0 0 sky130_fd_pr__$dev w $w l $l nf 1 guard 0 topc 0 botc 1
 
-    set xd [expr {$x - $column($dev)}]
-    set xs [expr {$x + $column($dev)}]
+    set side [expr {$x < $x_mid ? 1 : -1}]
+    set xd [expr {$x - $column($dev) * $side}]
+    set xs [expr {$x + $column($dev) * $side}]
     foreach {xc net} [list $xd $drain $xs $source] {
         vwire metal1 $xc 0.2 $ya($net) 0.23
         via1 $xc $ya($net)
@@ -216,21 +201,41 @@ proc place_switch {name x dev w l drain gate source} {
     touch g_$gate $x
 }
 
-set x 5.0
-foreach {name dev w l drain gate source} $nfets {
-    place_switch $name $x $dev $w $l $drain $gate $source
-    set x [expr {$x + 2.0}]
+# name, device, w, l, offset from x_mid, drain, gate, source
+set switches {
+    rst_i  nfet_01v8     0.42 0.15 -26.0 reset_b reset   vss
+    s1a_pn nfet_01v8_lvt 1    0.15 -24.0 ra_p    phi1    vcm
+    s1b_pn nfet_01v8_lvt 1    0.15 -22.0 rb_p    phi1    vbcm
+    s2a_pn nfet_01v8_lvt 1    0.15 -20.0 ra_p    phi2    out_p
+    s2b_pn nfet_01v8_lvt 1    0.15 -18.0 rb_p    phi2    cmc
+    ro_pn  nfet_01v8_lvt 4    0.15 -16.0 out_p   reset   vcm
+    s1a_pp pfet_01v8_lvt 1    0.35 -12.1 ra_p    phi1_b  vcm
+    s1b_pp pfet_01v8_lvt 1    0.35  -9.9 rb_p    phi1_b  vbcm
+    s2a_pp pfet_01v8_lvt 1    0.35  -7.7 ra_p    phi2_b  out_p
+    s2b_pp pfet_01v8_lvt 1    0.35  -5.5 rb_p    phi2_b  cmc
+    ro_pp  pfet_01v8_lvt 4    0.35  -3.3 out_p   reset_b vcm
+    rst_ip pfet_01v8     1    0.15  -1.1 reset_b reset   vdd
+    rc_p   pfet_01v8_lvt 1    0.35   1.1 cmc     reset_b vbcm
+    ro_np  pfet_01v8_lvt 4    0.35   3.3 out_n   reset_b vcm
+    s2b_np pfet_01v8_lvt 1    0.35   5.5 rb_n    phi2_b  cmc
+    s2a_np pfet_01v8_lvt 1    0.35   7.7 ra_n    phi2_b  out_n
+    s1b_np pfet_01v8_lvt 1    0.35   9.9 rb_n    phi1_b  vbcm
+    s1a_np pfet_01v8_lvt 1    0.35  12.1 ra_n    phi1_b  vcm
+    ro_nn  nfet_01v8_lvt 4    0.15  16.0 out_n   reset   vcm
+    s2b_nn nfet_01v8_lvt 1    0.15  18.0 rb_n    phi2    cmc
+    s2a_nn nfet_01v8_lvt 1    0.15  20.0 ra_n    phi2    out_n
+    s1b_nn nfet_01v8_lvt 1    0.15  22.0 rb_n    phi1    vbcm
+    s1a_nn nfet_01v8_lvt 1    0.15  24.0 ra_n    phi1    vcm
+    rc_n   nfet_01v8_lvt 1    0.15  26.0 cmc     reset   vbcm
 }
-set x 31.5
-foreach {name dev w l drain gate source} $pfets {
-    place_switch $name $x $dev $w $l $drain $gate $source
-    set x [expr {$x + 2.2}]
+foreach {name dev w l offset drain gate source} $switches {
+    place_switch $name [expr {$x_mid + $offset}] $dev $w $l $drain $gate $source
 }
 
 # ----------------------------------------------------------------------------
 # Inverter output to the gate channel
 # ----------------------------------------------------------------------------
-set x_reset_b 28.2
+set x_reset_b [expr {$x_mid - 27.5}]
 vwire metal1 $x_reset_b $ya(reset_b) $yb(reset_b) 0.23
 via1 $x_reset_b $ya(reset_b)
 via1 $x_reset_b $yb(reset_b)
@@ -253,38 +258,54 @@ proc ring {tap contact x1 y1 x2 y2} {
     }
 }
 
-rect nwell $well_left $well_bottom $well_right $well_top
-ring nsubdiff nsubdiffcont 29.6 -2.9 57.5 3.0
+set tap_left  [expr {$x_mid - $tap_half}]
+set tap_right [expr {$x_mid + $tap_half}]
+rect nwell [expr {$x_mid - $well_half}] $well_bottom [expr {$x_mid + $well_half}] $well_top
+ring nsubdiff nsubdiffcont $tap_left -2.9 $tap_right 3.0
 ring psubdiff psubdiffcont $ring_left $ring_bottom $ring_right $ring_top
 
-# n-well ring to vdd at its top left corner
-set x_vdd 29.6
-vwire metal1 $x_vdd 3.0 $ya(vdd) 0.23
-mcon $x_vdd 3.0
-via1 $x_vdd $ya(vdd)
-touch vdd $x_vdd
+# n-well ring to vdd at both top corners
+foreach x [list $tap_left $tap_right] {
+    vwire metal1 $x 3.0 $ya(vdd) 0.23
+    mcon $x 3.0
+    via1 $x $ya(vdd)
+    touch vdd $x
+}
 
-# substrate ring to vss on its left side
-mcon $ring_left $ya(vss)
-via1 $ring_left $ya(vss)
-touch vss $ring_left
+# substrate ring to vss on both sides
+foreach x [list $ring_left $ring_right] {
+    mcon $x $ya(vss)
+    via1 $x $ya(vss)
+    touch vss $x
+}
 
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
+# Port tracks run the full width, for their labels and for symmetry.
 set ports {out_p out_n vcm vbcm cmc reset phi1 phi1_b phi2 phi2_b vdd vss}
 set x_port 1.5
 
-foreach net $tracks_a {
+proc track {y lo hi} {
+    hwire metal2 $y [expr {$lo - 0.3}] [expr {$hi + 0.3}] 0.3
+}
+
+foreach net [concat $tracks_a ra_p ra_n rb_p rb_n] {
     if {![info exists span($net)]} continue
     lassign $span($net) lo hi
-    if {$net in $ports} {set lo [expr {min($lo, $x_port)}]}
-    hwire metal2 $ya($net) [expr {$lo - 0.3}] [expr {$hi + 0.3}] 0.3
+    if {$net in $ports} {
+        set lo [expr {min($lo, $x_port)}]
+        set hi [expr {max($hi, 2 * $x_mid - $x_port)}]
+    }
+    track $ya($net) $lo $hi
 }
 foreach net $tracks_b {
     lassign $span(g_$net) lo hi
-    if {$net in $ports} {set lo [expr {min($lo, $x_port)}]}
-    hwire metal2 $yb($net) [expr {$lo - 0.3}] [expr {$hi + 0.3}] 0.3
+    if {$net in $ports} {
+        set lo [expr {min($lo, $x_port)}]
+        set hi [expr {max($hi, 2 * $x_mid - $x_port)}]
+    }
+    track $yb($net) $lo $hi
 }
 
 # ----------------------------------------------------------------------------
