@@ -98,7 +98,7 @@ proc touch {net x} {
 # the n side on the right. ra_p and ra_n share one track, split at the
 # middle, and so do rb_p and rb_n, so that the floating refresh nodes see the
 # same neighbours on both sides.
-set mim_pitch 7.5
+set mim_pitch 7.9
 set mim_x0    5.355
 set mim_half  2.625
 set x_mid     [expr {$mim_x0 + 4.5 * $mim_pitch}]
