@@ -10,7 +10,6 @@
 .param vdiff   = 0.8
 .param vsink   = 0.35
 .include ../circuits/cmfb.spice
-.include ../circuits/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -46,10 +45,15 @@ rphi2b phi2b_src phi2_b {rdrive}
 rrst   rst_src   reset  {rdrive}
 
 * ----------------------------------------------------------------------------
-* Device under test, bias and the OTA's load on cmc
+* Device under test, vbcm and the OTA's load on cmc
 * ----------------------------------------------------------------------------
 xdut  out_p out_n vcm vbcm cmc reset phi1 phi1_b phi2 phi2_b vdd 0 cmfb
-xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd 0 bias
+
+* vbcm from a replica of the bias block's cmc sink finger (5/1 at 10 uA), so
+* that the refresh switches see the same level and source impedance. The row
+* then holds the CMFB alone, with no block that is not drawn.
+ibcm  vdd vbcm 10u
+xbcm  vbcm vbcm 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * The six common-mode sink gates of the OTA, as in ota.spice (5/1, 10 uA
 * each). Their drains sit at vsink, below the n cascodes, so they stay
@@ -62,7 +66,6 @@ xsink4 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.5
 xsink5 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink6 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-.nodeset v(vbp)=0.65 v(vbpc)=0.3 v(vbnc)=1.0 v(vbn)=0.7 v(vbcm)=0.68 v(vbtail)=0.75 v(vbdac)=0.78 v(xbias.nref)=0.7 v(xbias.su)=0
 .save v(cmc) v(vbcm) v(vcm) v(out_p) v(out_n)
 
 * ----------------------------------------------------------------------------
