@@ -1,10 +1,6 @@
 # ============================================================================
 # cmfb.tcl    layout of the switched-capacitor CMFB
 # ============================================================================
-# Units are um. The MIM row sits on top, the S/D channel (met2 tracks) below
-# it, then the switch row and the gate channel. Met1 runs vertical, met2
-# horizontal, met3 and met4 only drop from the MIM plates to their tracks.
-
 load cmfb
 snap internal
 
@@ -94,10 +90,16 @@ proc touch {net x} {
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-# The block is mirror symmetric about x_mid, with the p side on the left and
-# the n side on the right. ra_p and ra_n share one track, split at the
-# middle, and so do rb_p and rb_n, so that the floating refresh nodes see the
-# same neighbours on both sides.
+# Lengths are in um. From the top down: the MIM row, the S/D channel, the
+# switch row and the gate channel. Met1 runs vertical and met2 horizontal;
+# met3 and met4 only drop from the MIM plates to their tracks.
+#
+# The block is mirror symmetric about x_mid, with the p side on the left. The
+# refresh nodes float between phases and ra_p and ra_n swing in opposite
+# directions, so a coupling from one side's ra to the other side's rb turns
+# the output difference into a common-mode error (8 mV with the tracks
+# stacked). ra_p and ra_n share one track, split at the middle, and so do
+# rb_p and rb_n.
 set mim_pitch 7.9
 set mim_x0    5.355
 set mim_half  2.625
