@@ -10,6 +10,7 @@
 .param vdiff   = 0.8
 .param vsink   = 0.35
 .include ../circuits/cmfb.spice
+.include ../circuits/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -49,11 +50,9 @@ rrst   rst_src   reset  {rdrive}
 * ----------------------------------------------------------------------------
 xdut  out_p out_n vcm vbcm cmc reset phi1 phi1_b phi2 phi2_b vdd 0 cmfb
 
-* vbcm from a replica of the bias block's cmc sink finger (5/1 at 10 uA), so
-* that the refresh switches see the same level and source impedance. The row
-* then holds the CMFB alone, with no block that is not drawn.
-ibcm  vdd vbcm 10u
-xbcm  vbcm vbcm 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vbcm from the bias block, a schematic fixture here that rinth.toml judges,
+* so that the refresh switches see its level and source impedance
+xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd 0 bias
 
 * The six common-mode sink gates of the OTA, as in ota.spice (5/1, 10 uA
 * each). Their drains sit at vsink, below the n cascodes, so they stay
