@@ -58,7 +58,7 @@ pictures: layout
 # Each block's shortest bench once at ss hot, ff cold at low supply, and with
 # the passives crossed against the transistors. The figures are recorded in
 # doc/crossings.rst by hand from build/crossings/run.log.
-crossings: control
+crossings: control layout
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/crossings.toml --out build/crossings/signoff \
 	    sampler isolation track ota trimstep startup cmfb function >build/crossings/run.log 2>&1; \

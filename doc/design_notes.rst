@@ -167,3 +167,70 @@ common-mode error of the first sample after reset grew from 1.9 to 5.5 mV at
 tt (6.6 mV at ss, 0.5 mV at ff), inside its 10 mV, because the larger tail
 passes more of the summing-node common-mode step to the output.
 
+
+11. Trim range under mismatch
+-----------------------------
+
+With 10 mismatch samples at ss and 0 C the reach from mid code to either end
+code was 15.56 to 17.78 mV, and 3 samples stayed under 16 mV (``trimstep``
+bench, schematic). The nominal step was in its window, but the LSB current
+spread by 3.3 % (sigma) between samples. Most of it came from the one-finger
+replica pair (4 um2 a device against a 100 mV unbalance), the replica tail
+against the 2/1 vbdac diode of the bias block, and the 3-unit PMOS mirror
+that takes the LSB share. The replica now has four fingers a side at the
+same density, its tail and the vbdac diode are at L = 4 um (W/L unchanged),
+the difference mirror has 64 units with a 12-unit tap, and the sink diode 31
+units. The last change raises the step by 3 %, because the step had fallen
+to 0.52 mV at ss and 0 C. A two-finger replica was tried first and reached
+only 15.80 to 17.35 mV at ss and 0 C. With the final sizes the reach is
+16.62 mV or more in every sample at every corner at 0 and 100 C (60 samples,
+``signoff sim signoff/rinth.toml trimstep``, schematic), and the nominal
+step is 0.538 to 0.572 mV. The DAC now draws about 156 uA from vdd instead
+of 72 uA. The null search sweeps in 1 mV steps instead of 0.3 mV, which
+cuts the bench's CPU time by three with the same figures to 0.01 mV,
+because the pair is linear within 1 mV of its null.
+
+12. Hold-state benches on the drawn OTA
+---------------------------------------
+
+With the extracted OTA the stability bench printed no margin. The drawn OTA
+has dummy fingers with drain, gate and source on one net, which have no
+saturation to check, and ngspice's notes on stderr landed inside the
+printed saturation lines, because both streams went to one file. The bench
+now leaves out the devices whose drain, gate and source share a net, keeps
+stderr in a file of its own and scans both for errors. The margins on the
+extracted OTA at tt are 78.51 and 79.35 degrees (differential) against
+78.94 and 79.79 on the schematic.
+
+13. OTA layout
+--------------
+
+The first DRC-clean layout gave 80.25 MHz at ss and 100 C against the 80 MHz
+row, with 90 fF on each folding node. Four changes, each run at ss and
+100 C, raised it to 81.04 MHz: the PMOS cascodes put the outputs on their
+outer strips and share the folding node in the middle, the dummies tie
+straight to the rings, metal1 is kept short on the folding strips, and every
+signal strip runs to a track on its own half of the block, so no track
+crosses a strip of the other half (trim_n to trim_p fell from 4.9 to 3.1 fF).
+Full metal stays on the tail and vdd source strips, which costs 0.03 MHz,
+because short source metal adds source resistance that a capacitance-only
+extraction cannot see. The cascodes were first drawn as four two-finger
+units a side, twice the schematic width, which LVS caught. Magic's latch-up
+rules asked for p-tap bands above the tail and below the n-well and an
+n-tap band between the PMOS rows, so that every diffusion is within 15 um
+of a tap.
+
+14. CMFB layout and bench
+-------------------------
+
+The first bench read +11.4 mV at tt and 0 C because it sampled at the 50 %
+point of the phi1 fall, while the opening switches kick vbcm by about
+10 mV. It now samples 0.5 ns before the edge, at the last end of phi1 of 40
+periods, since the refresh removes a start-up error of about -6 mV with a
+time constant of about 6 periods. In the first layouts the p and n refresh
+nodes coupled: with cmc beside rb_p the extracted error was +0.9 to +3.0 mV
+and failed at ff and 100 C, and after a reordering of the tracks it was -7
+to -8.6 mV, because about 1.6 fF from ra_n to rb_p turned the 0.4 V swing of
+ra into common-mode error. The layout is now mirror symmetric about its
+vertical centre line. Magic's full rules flagged the MIM units at a 7.5 um
+pitch (capm.11), so they sit at 7.9 um.
