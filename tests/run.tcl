@@ -2,7 +2,7 @@
 # run.tcl    runs every test script and adds up the cases
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
-set scripts {measure_test.tcl loop_test.tcl railed_test.tcl trim_test.tcl}
+set scripts {measure_test.tcl loop_test.tcl railed_test.tcl trim_test.tcl spectrum_test.tcl}
 if {[llength $argv]} {
     set scripts $argv
 }
