@@ -7,42 +7,47 @@
 * ----------------------------------------------------------------------------
 * Input switches S_in
 * ----------------------------------------------------------------------------
-* 10/160 keeps the whole sampling path within its curvature budget
-* drains face the mux node
-xn_in_p  mux_p phi1   bot_p vss sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xp_in_p  mux_p phi1_b bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22
-xn_in_n  mux_n phi1   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16
-+ ad=23.2 as=26.1 pd=164.64 ps=185.22
+* Sized as the mux gates, so the LVT nfet covers up to about 1 V at ss and the
+* small pfet keeps its channel charge out of the track HD3. Drains face the
+* mux node.
+xn_in_p  mux_p phi1   bot_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
++ ad=17.4 as=18.85 pd=126.96 ps=137.54
+xp_in_p  mux_p phi1_b bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
+xn_in_n  mux_n phi1   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
++ ad=17.4 as=18.85 pd=126.96 ps=137.54
+xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * ----------------------------------------------------------------------------
 * Shunting switch S_sh
 * ----------------------------------------------------------------------------
-* the plates meet anywhere from 0.3 to 1.5 V, so the 200 Ohm limit needs 12/240
-* pfet L = 0.5, because in track the off pfet leaks from the higher plate to
-* the lower one at ff and 100 C, and that differential current compresses the
-* sample at 1.5 V CM
-xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=12  l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24
-+ ad=34.8 as=37.7 pd=246.96 ps=267.54
+* The plates meet anywhere from 0.3 to 1.5 V. The nfet matches S_in, so their
+* channel charges cancel on the plates (9 um2 a plate each), and it carries
+* the levels up to about 1 V, so the pfet only covers the rest (200 Ohm at
+* 1.0 V, ss, 0 C). Pfet L = 0.5, because in track the off pfet leaks from the
+* higher plate to the lower one at ff and 100 C, and that differential
+* current compresses the sample at 1.5 V CM.
+xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
++ ad=17.4 as=18.85 pd=126.96 ps=137.54
+xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10
++ ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * Dummies of S_sh on each plate, drain and source joined, driven by phi2.
 * When S_sh closes, its pfet channel draws its charge from the floating
 * plates, while S_in, opening just before, has left half of its pfet channel
 * charge on each plate. Without dummies the net pulled the plates 150 mV down
 * at 1.5 V CM, and the OTA input CM 76 mV down with them (function bench, tt,
-* schematic). Each dummy returns the difference, 240 x 0.5 / 2 - 160 x 0.35
-* / 2 = 32 um2 of channel a plate, at the plate's own level. The nfet
-* charges already cancel (0.9 against 0.75 um2 a plate). The plates only set
-* the common mode in hold, so the dummies cannot move the held difference.
-xp_shd_p bot_p phi2   bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=64  l=0.5 nf=8
-+ ad=9.28 as=11.6 pd=66.32 ps=82.9
-xp_shd_n bot_n phi2   bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=64  l=0.5 nf=8
-+ ad=9.28 as=11.6 pd=66.32 ps=82.9
+* schematic, earlier sizes). Each dummy returns the difference,
+* 100 x 0.5 / 2 - 60 x 0.35 / 2 = 14.5 um2 of channel a plate, at the
+* plate's own level. The dummies are on in track, so they are kept no larger,
+* because their channel charge adds to the track HD3 at low CM. The plates
+* only set the common mode in hold, so the dummies cannot move the held
+* difference.
+xp_shd_p bot_p phi2   bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=29  l=0.5 nf=4
++ ad=4.205 as=6.3075 pd=30.16 ps=45.24
+xp_shd_n bot_n phi2   bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=29  l=0.5 nf=4
++ ad=4.205 as=6.3075 pd=30.16 ps=45.24
 
 * ----------------------------------------------------------------------------
 * Summing-node reset S_x
