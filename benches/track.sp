@@ -102,8 +102,8 @@ rbias_n out_n vcm 10meg
 * Coherent record of the voltage across Cs
 * ============================================================================
 * 1024 samples span exactly 5 input cycles after one cycle of start-up. The
-* time step is capped at 0.2 ns, because the linear interpolation onto the
-* sample grid must stay far below the -65 dB harmonics.
+* time step is capped at 0.2 ns, so the interpolation onto the sample grid
+* stays far below the harmonics (a 0.05 ns cap reads the same to 0.01 dB).
 .control
 let cycles  = 5
 let samples = 1024
@@ -111,6 +111,7 @@ let period  = 1/fin_hz
 let tstart  = period
 let tstep   = cycles*period/samples
 let tstop   = tstart + cycles*period
+echo "record cycles $&cycles"
 tran $&tstep $&tstop $&tstart 0.2n
 let vcs = (v(x_p) - v(xsampler.bot_p)) - (v(x_n) - v(xsampler.bot_n))
 linearize vcs

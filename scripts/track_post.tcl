@@ -8,8 +8,17 @@ set path [file join $env(SIGNOFF_DIR) track.txt]
 lassign [measure::waveform [measure::read_file $path]] times values
 set samples [spectrum::uniform_record $times $values]
 
+# the deck names the cycles in its record, where the fundamental must fall
+set log [measure::read_file [file join $env(SIGNOFF_DIR) run.log]]
+if {![regexp -line {^record cycles (\d+)\s*$} $log -> cycles]} {
+    error "track: run.log names no record length in cycles"
+}
+
 set amplitudes [spectrum::amplitudes $samples]
 set bin [spectrum::fundamental $amplitudes]
+if {$bin != $cycles} {
+    error "track: largest bin $bin, but the record holds $cycles cycles"
+}
 puts [format "fundamental_mv = %.5g" [expr {1e3 * [lindex $amplitudes $bin]}]]
 puts [format "hd2_db = %.4g" [spectrum::harmonic_db $amplitudes $bin 2]]
 puts [format "hd3_db = %.4g" [spectrum::harmonic_db $amplitudes $bin 3]]

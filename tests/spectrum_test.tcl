@@ -150,10 +150,22 @@ for {set n 0} {$n <= 256} {incr n} {
     puts $handle [format "%.10e %.10e" [expr {4.3482e-7 + $n * 8.4926e-9}] [lindex $samples [expr {$n % 256}]]]
 }
 close $handle
+set handle [open [file join $folder run.log] w]
+puts $handle "record cycles 5"
+close $handle
 set printed [figures [run_post $folder]]
 near "post, fundamental" [dict get $printed fundamental_mv] 350.0 0.01
 near "post, HD2" [dict get $printed hd2_db] -80.0 0.01
 near "post, HD3" [dict get $printed hd3_db] -66.0 0.01
+set handle [open [file join $folder run.log] w]
+puts $handle "record cycles 7"
+close $handle
+fails "post, fundamental off its bin" {run_post $folder}
+file delete [file join $folder run.log]
+fails "post, no run.log" {run_post $folder}
+set handle [open [file join $folder run.log] w]
+puts $handle "record cycles 5"
+close $handle
 file copy -force [file join $here cases track_garbled.txt] [file join $folder track.txt]
 fails "post, garbled record" {run_post $folder}
 file delete [file join $folder track.txt]
