@@ -54,4 +54,100 @@ cwire_out_p out_p vss 25f
 cwire_out_n out_n vss 25f
 * vcm runs to the sampler, the CMFB and the trim replica
 cwire_vcm   vcm   vss 60f
+
+* ----------------------------------------------------------------------------
+* Estimated coupling of the input routes
+* ----------------------------------------------------------------------------
+* The 16 input routes run side by side on metal2 from the macro edge to
+* their mux cells, in the order in_p0 in_n0 in_p1 ... in_n7, about 150 um at
+* 1 um spacing. The kit's metal2 sidewall coupling (50 aF/um over a spacing
+* plus 0.3 um) gives about 0.04 fF/um, so 6 fF between neighbours (ccr).
+* Each route ends beside its own mux bus for about 20 um at 1 um spacing,
+* 0.8 fF, and crosses the other bus on metal3, 0.3 fF of overlap and fringe
+* (ccm). The mux row ends at the sampler, and every route passes the input
+* edge of the metal3 bottom plates at 5 um or more. Fringe of about 0.005
+* fF/um over 20 um gives 0.1 fF to the plate of its own side and half that
+* to the other (ccb). The plates are inner nodes of xsampler and are reached
+* by name, as the sampler bench does.
+* begin of the section typed out by scripts/route_coupling.tcl
+ccr_in_p0_in_n0 in_p0  in_n0  6f
+ccr_in_n0_in_p1 in_n0  in_p1  6f
+ccr_in_p1_in_n1 in_p1  in_n1  6f
+ccr_in_n1_in_p2 in_n1  in_p2  6f
+ccr_in_p2_in_n2 in_p2  in_n2  6f
+ccr_in_n2_in_p3 in_n2  in_p3  6f
+ccr_in_p3_in_n3 in_p3  in_n3  6f
+ccr_in_n3_in_p4 in_n3  in_p4  6f
+ccr_in_p4_in_n4 in_p4  in_n4  6f
+ccr_in_n4_in_p5 in_n4  in_p5  6f
+ccr_in_p5_in_n5 in_p5  in_n5  6f
+ccr_in_n5_in_p6 in_n5  in_p6  6f
+ccr_in_p6_in_n6 in_p6  in_n6  6f
+ccr_in_n6_in_p7 in_n6  in_p7  6f
+ccr_in_p7_in_n7 in_p7  in_n7  6f
+ccm_p0 in_p0 mux_p 0.8f
+ccm_pn0 in_p0 mux_n 0.3f
+ccm_n0 in_n0 mux_n 0.8f
+ccm_np0 in_n0 mux_p 0.3f
+ccm_p1 in_p1 mux_p 0.8f
+ccm_pn1 in_p1 mux_n 0.3f
+ccm_n1 in_n1 mux_n 0.8f
+ccm_np1 in_n1 mux_p 0.3f
+ccm_p2 in_p2 mux_p 0.8f
+ccm_pn2 in_p2 mux_n 0.3f
+ccm_n2 in_n2 mux_n 0.8f
+ccm_np2 in_n2 mux_p 0.3f
+ccm_p3 in_p3 mux_p 0.8f
+ccm_pn3 in_p3 mux_n 0.3f
+ccm_n3 in_n3 mux_n 0.8f
+ccm_np3 in_n3 mux_p 0.3f
+ccm_p4 in_p4 mux_p 0.8f
+ccm_pn4 in_p4 mux_n 0.3f
+ccm_n4 in_n4 mux_n 0.8f
+ccm_np4 in_n4 mux_p 0.3f
+ccm_p5 in_p5 mux_p 0.8f
+ccm_pn5 in_p5 mux_n 0.3f
+ccm_n5 in_n5 mux_n 0.8f
+ccm_np5 in_n5 mux_p 0.3f
+ccm_p6 in_p6 mux_p 0.8f
+ccm_pn6 in_p6 mux_n 0.3f
+ccm_n6 in_n6 mux_n 0.8f
+ccm_np6 in_n6 mux_p 0.3f
+ccm_p7 in_p7 mux_p 0.8f
+ccm_pn7 in_p7 mux_n 0.3f
+ccm_n7 in_n7 mux_n 0.8f
+ccm_np7 in_n7 mux_p 0.3f
+ccb_p0 in_p0 xsampler.bot_p 0.1f
+ccb_pn0 in_p0 xsampler.bot_n 0.05f
+ccb_n0 in_n0 xsampler.bot_n 0.1f
+ccb_np0 in_n0 xsampler.bot_p 0.05f
+ccb_p1 in_p1 xsampler.bot_p 0.1f
+ccb_pn1 in_p1 xsampler.bot_n 0.05f
+ccb_n1 in_n1 xsampler.bot_n 0.1f
+ccb_np1 in_n1 xsampler.bot_p 0.05f
+ccb_p2 in_p2 xsampler.bot_p 0.1f
+ccb_pn2 in_p2 xsampler.bot_n 0.05f
+ccb_n2 in_n2 xsampler.bot_n 0.1f
+ccb_np2 in_n2 xsampler.bot_p 0.05f
+ccb_p3 in_p3 xsampler.bot_p 0.1f
+ccb_pn3 in_p3 xsampler.bot_n 0.05f
+ccb_n3 in_n3 xsampler.bot_n 0.1f
+ccb_np3 in_n3 xsampler.bot_p 0.05f
+ccb_p4 in_p4 xsampler.bot_p 0.1f
+ccb_pn4 in_p4 xsampler.bot_n 0.05f
+ccb_n4 in_n4 xsampler.bot_n 0.1f
+ccb_np4 in_n4 xsampler.bot_p 0.05f
+ccb_p5 in_p5 xsampler.bot_p 0.1f
+ccb_pn5 in_p5 xsampler.bot_n 0.05f
+ccb_n5 in_n5 xsampler.bot_n 0.1f
+ccb_np5 in_n5 xsampler.bot_p 0.05f
+ccb_p6 in_p6 xsampler.bot_p 0.1f
+ccb_pn6 in_p6 xsampler.bot_n 0.05f
+ccb_n6 in_n6 xsampler.bot_n 0.1f
+ccb_np6 in_n6 xsampler.bot_p 0.05f
+ccb_p7 in_p7 xsampler.bot_p 0.1f
+ccb_pn7 in_p7 xsampler.bot_n 0.05f
+ccb_n7 in_n7 xsampler.bot_n 0.1f
+ccb_np7 in_n7 xsampler.bot_p 0.05f
+* end of the section typed out by scripts/route_coupling.tcl
 .ends rinth
