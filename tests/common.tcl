@@ -46,7 +46,8 @@ proc summary {label} {
 }
 
 # A folder set up as the sign-off tool sets up a command bench at the
-# typical corner, with the leaf schematics as the netlist.
+# typical corner, with the leaf schematics as the netlist and the kit's
+# standard cells for the control logic.
 proc signoff_folder {name} {
     global root env
     set folder [file join $root build tests $name]
@@ -55,6 +56,7 @@ proc signoff_folder {name} {
     set handle [open [file join $folder header.spice] w]
     puts $handle "* typical corner for tests"
     puts $handle ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    puts $handle ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     puts $handle ".option seed=1 reltol=1e-4"
     puts $handle ".temp 27"
     puts $handle ".param vdd=1.8"
