@@ -72,21 +72,31 @@ let refer = 3.25/2
 let offset = vector(64)*0
 let dacdiff = vector(64)*0
 let gm = vector(64)*0
-let code = 0
 let failed = 0
 
-foreach v5 0 $vhigh
-foreach v4 0 $vhigh
-foreach v3 0 $vhigh
-foreach v2 0 $vhigh
-foreach v1 0 $vhigh
-foreach v0 0 $vhigh
-  alter vc0 dc = $v0
-  alter vc1 dc = $v1
-  alter vc2 dc = $v2
-  alter vc3 dc = $v3
-  alter vc4 dc = $v4
-  alter vc5 dc = $v5
+* Codes on both sides of every carry of the upper four bits, where a binary
+* DAC has its largest step errors, and the end codes. The step figures are
+* taken over these pairs.
+foreach code_now 0 1 7 8 15 16 23 24 31 32 39 40 47 48 55 56 62 63
+  let code = $code_now
+  let rest = code
+  let level0 = (rest - 2*floor(rest/2))*$vhigh
+  let rest = floor(rest/2)
+  let level1 = (rest - 2*floor(rest/2))*$vhigh
+  let rest = floor(rest/2)
+  let level2 = (rest - 2*floor(rest/2))*$vhigh
+  let rest = floor(rest/2)
+  let level3 = (rest - 2*floor(rest/2))*$vhigh
+  let rest = floor(rest/2)
+  let level4 = (rest - 2*floor(rest/2))*$vhigh
+  let rest = floor(rest/2)
+  let level5 = (rest - 2*floor(rest/2))*$vhigh
+  alter vc0 dc = $&level0
+  alter vc1 dc = $&level1
+  alter vc2 dc = $&level2
+  alter vc3 dc = $&level3
+  alter vc4 dc = $&level4
+  alter vc5 dc = $&level5
   dc vdiff -0.024 0.024 1e-3
   let vd = v(in_p) - v(in_n)
   let excess = i(vfp) - i(vfn)
@@ -105,12 +115,6 @@ foreach v0 0 $vhigh
   let const.dacdiff[const.code] = excess[mid]
   setplot const
   destroy all
-  let code = code + 1
-end
-end
-end
-end
-end
 end
 
 if failed > 0
@@ -121,7 +125,13 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let step = offset[1,63] - offset[0,62]
+let upper = vector(9)
+let k = 0
+foreach low 0 7 15 23 31 39 47 55 62
+  let upper[k] = offset[$low + 1] - offset[$low]
+  let k = k + 1
+end
+let step = upper
 let mid = (offset[31] + offset[32])/2
 let step_mv = abs(offset[32] - offset[31])*1e3
 let step_avg_mv = abs(offset[63] - offset[0])/63*1e3

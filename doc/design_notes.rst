@@ -234,3 +234,41 @@ to -8.6 mV, because about 1.6 fF from ra_n to rb_p turned the 0.4 V swing of
 ra into common-mode error. The layout is now mirror symmetric about its
 vertical centre line. Magic's full rules flagged the MIM units at a 7.5 um
 pitch (capm.11), so they sit at 7.9 um.
+
+15. Track distortion at 2.3 MHz
+-------------------------------
+
+Channel 0 in continuous track at +-0.2 V a side and 2.2998 MHz through
+1 kOhm gave an HD3 of the differential charge on Cs of -53.6 dB at tt,
+-54.5 dB at ss and -56.9 dB at ff, worst at 0.9 V CM (``track`` bench,
+schematic, first sizes). The cause is the curvature of the track delay
+tau(V) = R_on(V) Cs + 1 kOhm C_path(V) over each +-0.2 V window, since
+HD3 is about omega |delta tau| / 4, where delta tau is tau at the CM less
+the mean of tau at CM +- 0.2 V. That estimate gave -55.3, -53.9 and
+-57.1 dB against the measured figures. Most of the curvature came from the
+turn-on of the channel charge of the on-path LVT pfets (about 311 um2 of gate
+a side) near 1 V, not from the junctions of the mux node: removing the
+seven off channels moved HD3 by 0.1 dB.
+
+The LVT nfets now carry the signal up to about 1 V at ss and the pfets are
+about the smallest that keep 200 Ohm at 1 V: 120/0.15 nfets with 60/0.35 and
+100/0.5 pfets in the mux gates, 120/0.15 and 60/0.35 in S_in. Every switch
+of the path needs the same nfet-heavy ratio, because an S_in with a small
+nfet put its own resistance bump into the 0.9 V window. The mux output pfet
+keeps L = 0.5 um, because at 0.35 um its leakage at ff and 1.5 V CM gave
+-58 dB. S_sh has a 120/0.15 nfet, so that its channel charge matches S_in,
+and a 100/0.5 pfet, with dummies of 29/0.5 from the charge balance of
+note 9. With these sizes the worst HD3 is -66.4 dB (ff, 0.3 V CM) and the
+worst HD2 -105.3 dB, and the held output CM is within 9.9 mV of vcm.
+The sizes named in notes 6 and 9 are those of the first cut.
+
+The plan's curvature budget of 30 Ohm (R(CM) less the mean of R(CM +-
+0.2 V)) predicted HD3 from R_on(V) alone, which case L1 of the review showed
+to be the wrong measure. Its row, at ss and 0 C, reads 17.1 Ohm and is met,
+but the same figure is 70 Ohm at ss and 100 C and 92 Ohm at tt (``sampler``
+bench, schematic). A search of about 110 sizings found none that met that
+budget at every corner together with the track row at ff and 0.3 V CM. The
+track rows judge the distortion directly, at every corner and CM. The mux
+node, with all eight switches off, S_in open and its wire, is 0.73 to
+0.91 pF against the plan's 0.6 pF. The output CM of the first sample after
+reset is now 9.19 mV at ss against its 10 mV row.

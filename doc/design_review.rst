@@ -140,3 +140,151 @@ test or run that covers it.
      - Row ``hold_cm`` (project's own): the worst output CM error of the
        eight held samples of the ``function`` bench, at input CMs of 0.3,
        0.9 and 1.5 V, every corner.
+
+2. Review of the whole circuit and of the layout plan
+------------------------------------------------------
+
+The whole circuit on transistors was reviewed once it met every row at tt,
+ss and ff (cases V1 to V6), and sections 6 and 7 of the plan were reviewed
+against that circuit with short decks on copies of its blocks (cases L1 to
+L7). The table below gives each finding, its severity, the fix and the run
+or test that covers it. Figures are schematic unless marked extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With 10 mismatch samples at ss and 0 C the trim reach was 15.56 to
+       17.78 mV, and 3 samples stayed under 16 mV. The LSB spread by 3.3 %
+       (sigma), from the one-finger replica pair, the replica tail against
+       the vbdac diode and the small mirror tap.
+     - Serious
+     - Replica of four input-pair fingers a side (common-centroid quad),
+       replica tail and vbdac diode at L = 4 um, difference mirror of 64
+       units with a 12-unit tap, sink diode of 31 units. Reach 16.62 mV or
+       more in every sample at every corner, 0 and 100 C.
+     - Rows ``trim_range_low`` and ``trim_range_high`` with 10 samples at
+       tt, ss and ff, 0 and 100 C; ``trim_step`` keeps its window.
+   * - V2
+     - The crosstalk row read -142.5 dB because the schematic held no
+       capacitance between channel input routes or from a route to the mux
+       node, so it measured only the T-switch.
+     - Serious
+     - The top netlist carries estimated coupling, typed out by
+       ``scripts/route_coupling.tcl`` with its basis: 6 fF between
+       neighbouring input routes, 0.8 and 0.3 fF from each route to the
+       mux buses, 0.1 and 0.05 fF to the bottom plates. The row reads
+       -88.4 dB at ff and 100 C with the path in place.
+     - ``crosstalk`` row at every corner, 100 C.
+   * - V3
+     - The track path distorted at 2.3 MHz: HD3 of -54.5 dB at ss, 0 C and
+       0.9 V CM and -53.6 dB at tt, from the turn-on of the on-path LVT
+       pfet channel charge driven from the 1 kOhm source, which the DC
+       resistance rows cannot see.
+     - Serious
+     - ``track`` bench (continuous track, 1024 samples over 5 cycles after
+       one cycle of start-up, FFT in ``scripts/spectrum.tcl``). The mux and
+       sampling switches are nfet-heavy: LVT nfets of 120/0.15, pfets of
+       60/0.35 and 100/0.5. Worst HD3 -66.4 dB (ff, 0.3 V CM), worst HD2
+       -105.3 dB. One recorded attempt.
+     - Rows ``track_hd2`` and ``track_hd3`` (project's own, -65 dB) at
+       every corner and CMs of 0.3, 0.9 and 1.5 V; ``tests/spectrum_test.tcl``.
+   * - V4
+     - The linearity bench climbed its 17 levels in order, so a memory or
+       hysteresis error read as a smooth bow that the end-point line
+       partly absorbs.
+     - Minor
+     - Slot k carries level 7k mod 17, so consecutive samples jump across
+       the range. 0.0027 % at tt and 0.9 V CM with the new order.
+     - ``linearity`` row at every corner and CM.
+   * - V5
+     - The decks named the kit's absolute path in ``.lib`` and
+       ``.include`` lines, which signoff drops and which break with another
+       ``PDK_ROOT``.
+     - Minor
+     - No deck or netlist names a path of the kit. Decks get their models
+       and cells from ``signoff sim``.
+     - Every bench of ``signoff/*.toml``.
+   * - V6
+     - The stability bench broke the loop at the OTA gates, which was
+       thought to remove the gate capacitance from the broken side and
+       overstate the feedback factor.
+     - Minor
+     - The differential loop is now broken at the OTA outputs, where each
+       side keeps its load. The margins did not move (78.94 and 79.79
+       degrees at tt, 0 and 100 C, by both breaks), because the break
+       injects a voltage and a current and combines them, which is exact
+       for any loading at a one-node break. The finding holds for a
+       voltage injection alone.
+     - ``stability_dm`` and ``stability_cm`` rows.
+   * - L1
+     - The track path distorts far more than R_on(V) predicts, and a model
+       with R_on(V) alone would hide it.
+     - Serious
+     - Circuit part as V3. Model part not built yet: the model takes C(V)
+       of the path per side and its bench compares its track HD3 with the
+       transistor ``track`` bench.
+     - Rows ``track_hd2`` and ``track_hd3``; the model rows are listed in
+       ``signoff/pending``.
+   * - L2
+     - A model with one R_on(V) curve cannot see a one-sided slip of S_in,
+       and a symmetric slip leaves SFDR above 62 dB.
+     - Serious
+     - Not built yet: the model takes its path parameters per side, and the
+       second circuit fault is a one-sided slip of S_in aimed at the SFDR
+       row.
+     - Listed in ``signoff/pending`` (``model``, ``fault_model_circuit``).
+   * - L3
+     - The MIM generator has its bottom plate on met3 and reaches the top
+       plate only through met4. Hanging cmc on the met3 plates reverses the
+       plate order that LVS takes.
+     - Serious
+     - In ``layout/cmfb.tcl`` the top plates (cmc, rb_p, rb_n) drop on
+       met4 and the bottom plates (out_p, out_n, ra_p, ra_n) on met3, with
+       no other met3 near the plates.
+     - LVS of ``signoff/cmfb.toml``.
+   * - L4
+     - A swapped-gate layout fault is one of the general faults that
+       signoff already runs, so it tests nothing of this layout.
+     - Serious
+     - ``tests/faults/phi2_by_cmc.patch`` runs phi2 on met1 to the free
+       track above cmc and 10 um along it, about 0.97 fF, with DRC and LVS
+       still clean. It moves the CMFB row to -3.1 to -4.4 mV (extracted),
+       which fails at every corner.
+     - ``[[fault]]`` ``phi2_by_cmc`` of ``signoff/cmfb.toml``, built by
+       ``make layout``.
+   * - L5
+     - The OTA cannot be judged alone without its bias, and ideal bias
+       sources would drop the constant-gm tracking behind the bandwidth.
+     - Minor
+     - ``benches/ota.sp`` includes the bias block, the trim DAC and the
+       CMFB as schematics, as bench fixtures, around the extracted OTA.
+       Listed as cells with no layout, they held the row to the schematic
+       until they are drawn. The extraction replaces the 30 fF and 20 fF
+       estimates: it gives 19.1 fF on each output and 54.7 fF on each
+       folding node.
+     - Row ``gbw`` of ``signoff/ota.toml``, extracted OTA, 100 C, every
+       corner.
+   * - L6
+     - The CMFB row without the OTA's sink gates reads about 1.4 times the
+       in-circuit error.
+     - Minor
+     - ``benches/cmfb.sp`` loads cmc with six 5/1 sink gates, takes vbcm
+       from the bias block, and judges 0.5 ns before the last fall of phi1
+       of 40 periods.
+     - Row ``cm_error`` of ``signoff/cmfb.toml``, extracted CMFB, every
+       corner at 0 and 100 C.
+   * - L7
+     - A trim code registered on the falling edge of phi2 changes the DAC
+       after the sample, so only an exact latency rule catches it.
+     - Minor
+     - Not built yet: the logic bench checks the latency of select, code
+       and reset as rules, and the logic fault is a channel decode off by
+       one.
+     - Listed in ``signoff/pending`` (``logic_bench``, ``fault_logic``).
