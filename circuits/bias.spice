@@ -17,8 +17,16 @@ xrb_c  vbp    vbpc   rb_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   
 xn1    nref   nref   vss    vss sky130_fd_pr__nfet_01v8 w=4   l=2 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xn2    vbp    nref   rdeg   vss sky130_fd_pr__nfet_01v8 w=16  l=2 nf=4 ad=2.32  as=3.48  pd=17.16 ps=25.74
 
-* length sets 10 uA at tt
-xrdeg  rdeg   vss    vss        sky130_fd_pr__res_high_po w=0.69 l=17.2
+* length sets 10.5 uA at tt; 16.6 um in place of 17.2 raised the OTA's
+* bandwidth at ss and 100 C from 79.8 to 82.9 MHz with the drawn OTA and CMFB
+xrdeg  rdeg   vss    vss        sky130_fd_pr__res_high_po w=0.69 l=16.6
+
+* vbp bypass, 20 pF of inverted PMOS gate to vdd. A full-scale step in hold
+* moves the common mode of the folding nodes, which kicks vbp through the
+* folding sources' Cgd, and the core restores vbp with a time constant of
+* about 80 ns. Without the bypass the held output common mode was still 14 to
+* 16 mV low at 195 ns at ss (drawn OTA and CMFB), with it 6.9 mV.
+xbyp   vdd    vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=20  l=10 nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 m=12
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -28,7 +36,7 @@ xrdeg  rdeg   vss    vss        sky130_fd_pr__res_high_po w=0.69 l=17.2
 * is off, which starves the cascodes at ss and 0 C.
 xsu_up   su   vss    vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsu_dn   su   nref   vss    vss sky130_fd_pr__nfet_01v8 w=4    l=2  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xsu_inj  vbp  su     nref   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_inj  vbp  su     nref   vss sky130_fd_pr__nfet_01v8 w=2    l=2  nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xsu_inj2 vbpc su     nref   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------

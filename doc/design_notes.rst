@@ -272,3 +272,24 @@ track rows judge the distortion directly, at every corner and CM. The mux
 node, with all eight switches off, S_in open and its wire, is 0.73 to
 0.91 pF against the plan's 0.6 pF. The output CM of the first sample after
 reset is now 9.19 mV at ss against its 10 mV row.
+
+16. Output common mode with the drawn OTA
+-----------------------------------------
+
+With the extracted OTA and CMFB in the whole circuit, the held output common
+mode at ss fell to 15.6 mV below vcm in the first sample after reset and
+16.6 mV in the worst sample, against the 10 and 15 mV rows (clean-clone CI
+run of the merged layouts, ss at 0 C). The schematic gave 9.1 and 9.8 mV,
+the extracted OTA alone 13.9 and 14.4 mV and the extracted CMFB alone 10.6
+and 11.6 mV. The error grew with the square of the held difference (1.2 mV
+at 0.1 V, 16.6 mV at 0.8 V), and a trace of the common mode during one hold
+showed it still decaying at 195 ns with a time constant of about 80 ns.
+35 fF more on each folding node of the schematic OTA changed nothing, and
+100 pF of test capacitance on vbtail or on the cascode gates moved it by 1
+mV or less, while 100 pF on vbp took it to 5 mV. A full-scale step moves the
+common mode of the folding nodes, which kicks vbp through the Cgd of the
+folding sources (the layout adds 15 fF from each folding node to vbp), and
+the constant-gm core restores vbp slowly because about 5 pF of source gates
+hang on it. A separate 40 uA diode for the OTA's vbp made it worse (18.3 mV),
+because its mirror moved the static current balance. The bias block now has
+20 pF of PMOS gate from vbp to vdd, which holds vbp through the step.
