@@ -60,7 +60,7 @@ pictures: layout
 # doc/crossings.rst by hand from build/crossings/run.log.
 crossings: control layout
 	mkdir -p build/crossings
-	$(SIGNOFF) sim crossings/crossings.toml --out build/crossings/signoff \
+	$(SIGNOFF) sim crossings/crossings.toml -j $(shell nproc) --out build/crossings/signoff \
 	    sampler isolation track ota trimstep startup cmfb function >build/crossings/run.log 2>&1; \
 	    status=$$?; cat build/crossings/run.log; exit $$status
 

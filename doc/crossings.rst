@@ -1,0 +1,155 @@
+.. ===========================================================================
+.. crossings.rst    block benches at the crossed corners
+.. ===========================================================================
+
+Crossed corners
+===============
+
+1. Corners
+----------
+
+Each block's shortest bench was run once at four corners that the
+specification's ranges allow but that the three sign-off corners do not
+visit. The run is ``make crossings``, which calls ``signoff sim`` on
+``crossings/crossings.toml`` (outside ``signoff/``, so CI does not run it).
+The OTA and CMFB are the extracted layouts, every other block is its
+schematic. The following table gives the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 100 C
+     - high
+   * - ff_cold_low
+     - ff
+     - 1.71 V
+     - 0 C
+     - low
+   * - ss_passive_low
+     - ss
+     - 1.71 V
+     - 0 C
+     - low
+   * - ff_passive_high
+     - ff
+     - 1.89 V
+     - 100 C
+     - high
+
+2. Results
+----------
+
+The following table gives the figures of the run, with the row or budget
+that each is held to. The control logic and the clock driver have no bench
+of their own, so the whole-circuit ``function`` bench stands for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit
+     - ss_hot
+     - ff_cold_low
+     - ss_passive_low
+     - ff_passive_high
+   * - ``sampler``, largest switch resistance
+     - 200 Ohm
+     - 157.9
+     - 105.3
+     - 190.5
+     - 90.0
+   * - ``sampler``, S_x and S_o at 0.9 V
+     - 200 Ohm
+     - 119.2
+     - 71.5
+     - 150.1
+     - 62.4
+   * - ``isolation``, off T-switch at 2.5 MHz
+     - -80 dB
+     - -124.9
+     - -124.8
+     - -126.0
+     - -117.8
+   * - ``track``, HD3 at 0.9 V CM
+     - -65 dB
+     - **-60.5**
+     - **-64.8**
+     - -69.9
+     - -104.8
+   * - ``track``, HD2 at 0.9 V CM
+     - -65 dB
+     - -109.3
+     - -119.2
+     - -105.5
+     - -115.9
+   * - ``ota``, unity-gain frequency
+     - 80 MHz
+     - 82.9
+     - 136.3
+     - 142.0
+     - 80.9
+   * - ``ota``, phase margin
+     - 65 deg
+     - 79.8
+     - 76.6
+     - 77.0
+     - 79.6
+   * - ``trimstep``, step
+     - 0.5115 to 0.5885 mV
+     - 0.565
+     - 0.538
+     - 0.538
+     - 0.572
+   * - ``trimstep``, reach to code 0 and 63
+     - 16 mV
+     - 18.15, 18.09
+     - 17.43, 17.40
+     - 17.29, 17.24
+     - 18.50, 18.47
+   * - ``startup``, 1 us ramp
+     - 10 us
+     - 7.20
+     - 6.86
+     - 8.26
+     - 4.92
+   * - ``cmfb``, sensed CM error
+     - +-2 mV
+     - -1.24
+     - -0.93
+     - -1.60
+     - -0.48
+   * - ``function``, held error
+     - 16 mV
+     - 1.97
+     - 0.57
+     - 1.39
+     - 0.67
+   * - ``function``, first-sample CM error
+     - 10 mV
+     - 0.60
+     - 6.02
+     - 5.28
+     - 7.21
+   * - ``function``, worst CM error
+     - 15 mV
+     - 2.28
+     - 6.02
+     - 6.31
+     - 7.21
+
+Every block works at every crossing. The track distortion misses its -65 dB
+budget at ss_hot (-60.5 dB) and ff_cold_low (-64.8 dB), both at 0.9 V CM
+and the only CM that the crossing run visits. The nfet-heavy switches lose
+overdrive at 1.71 V when hot, and the slow LVT pfets then carry the top of
+the window. Both cases are listed in ``signoff/pending`` as
+``crossing_track``. The sampler's curvature, a budget of the plan and not a
+row at these corners, is 70 and 81 Ohm at ss_hot and ff_cold_low (note 15
+of the design notes).
