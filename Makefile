@@ -12,7 +12,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 # ----------------------------------------------------------------------------
 all: function
 
-function: control
+function: control layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	@grep "^held channel" build/signoff/rinth.sim.function/spec/function/tt/run.log
 
@@ -67,7 +67,7 @@ crossings: control layout
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: control
+test: control layout
 	tclsh tests/run.tcl
 
 signoff: control layout

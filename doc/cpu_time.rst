@@ -16,6 +16,9 @@ and the 12-finger input pair), which is about 48 s for each microsecond. An
 earlier run of the first cut, with other simulations on the machine, took
 97.6 s, about 54 s for each microsecond. Both are above the 40 s per
 microsecond that the plan allows, so the full run takes longer than planned.
+After the switches were resized for the track distortion, the same bench
+took 87.41 s at tt (48.6 s for each microsecond), with the schematic OTA
+and CMFB. It was not timed alone with the extracted OTA and CMFB.
 
 2. Sign-off run
 ---------------
@@ -47,3 +50,7 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 838 s
      - 32 s
      - 974 s
+   * - Drawn OTA and CMFB, mismatch rows, track bench (5e11712), clean-clone CI, failed: output CM and OTA bandwidth with the extracted core
+     - 1559 s
+     - 48 s
+     - 1788 s

@@ -293,3 +293,19 @@ the constant-gm core restores vbp slowly because about 5 pF of source gates
 hang on it. A separate 40 uA diode for the OTA's vbp made it worse (18.3 mV),
 because its mirror moved the static current balance. The bias block now has
 20 pF of PMOS gate from vbp to vdd, which holds vbp through the step.
+
+17. OTA bandwidth with the drawn core, third attempt
+----------------------------------------------------
+
+With the extracted OTA and CMFB in the whole-circuit hold load, the
+``ota_gbw`` row read 79.8 MHz at ss and 100 C against 80 MHz (the extracted
+OTA with the schematic CMFB gave 81.0 MHz in ``signoff/ota.toml``). The
+degeneration resistor of the constant-gm core is now 16.6 um long instead of
+17.2 um, which raises every bias current by about 5 % and the pair's gm by
+about 3.5 %. The row reads 82.9 MHz and the margin 79.8 degrees (``ota``
+bench, ss at 100 C, extracted OTA and CMFB). The bypass of note 16 slowed
+the bias start-up: with a 1 us supply ramp the reference reaches 5 % of its
+final current 8.76 us after the supply at ss and 0 C, against 2.28 us
+before. The start-up injector on vbp is now 2/2 instead of 0.42/2, which
+took 9.49 us down to 8.76 us. The row (10 us) is met, and the plan's 5 us
+budget is missed.

@@ -30,44 +30,65 @@ is `circuits/rinth.spice`.
 
 ## 2. Results
 
-Every figure below is from the schematic: the hand-written transistor
-netlists with estimated wire loads and the control logic as kit cells. None
-is from a drawn or extracted layout yet, although the specification holds
-gain error, linearity and settling to the extracted layout. The figures are
-those of `build/signoff/rinth/spec/table.md` from `signoff run
-signoff/rinth.toml` in the clean-clone CI run of commit 4b33a32, which ended
-in SIGNOFF OPEN. "Worst" is over the corners that the row names (tt; ss at
-1.71 V; ff at 1.89 V; with the temperatures that the row adds).
+The OTA and the CMFB are drawn (`layout/`, pictures in `doc/ota_layout.png`
+and `doc/cmfb_layout.png`), DRC-clean and LVS-matched, and every
+whole-circuit bench simulates their capacitance-only extraction. Every other
+block (mux switches, sampler, bias, trim DAC, clock driver, and the control
+logic as kit cells) is simulated from its schematic with estimated wire
+loads. The figures below are those of `build/signoff/rinth/spec/table.md`
+from `signoff run signoff/rinth.toml` in the clean-clone CI run of commit
+96bb7f6, which ended in SIGNOFF OPEN (SIGNOFF PASS for `signoff/ota.toml`
+and `signoff/cmfb.toml`). "Worst" is over the corners that the row names
+(tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that the row adds) and
+over its mismatch samples. None of the figures comes from the model, which
+is not built yet.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.908 mV | tt | met |
-| function: the same at every corner | ≤ 16 mV | 1.440 mV | ff | met |
-| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.300 mV | tt, sample 10 | met |
-| gain_error (spec: extracted layout) | ±0.5 % | −0.103 % | ff | met on the schematic only |
-| linearity, 17 levels, end-point line (spec: extracted layout) | ≤ 0.05 % | 0.0327 % | ff, 1.5 V CM | met on the schematic only |
-| settling to 0.5 mV (spec: extracted layout) | ≤ 80 ns | 53.6 ns | ss, 0 C | met on the schematic only |
-| crosstalk, 0 and 90 degrees combined | ≤ −60 dB | −142.5 dB | ss, 100 C | met |
-| power at 5 MS/s | ≤ 2 mW | 0.993 mW | tt | met |
-| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 135.1 uV | ff, 100 C | met |
-| stability_dm, phase margin in hold | ≥ 60 deg | 78.5 deg | ff, 0 C | met |
-| stability_cm, phase margin in hold | ≥ 45 deg | 99.4 deg | tt, 0 C | met |
-| startup of the bias | ≤ 10 us | 2.28 us | ss, 0 C | met |
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.680 mV | tt | met |
+| function: the same at every corner | ≤ 16 mV | 0.933 mV | ss | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.268 mV | tt, sample 10 | met |
+| gain_error (extracted OTA and CMFB) | ±0.5 % | −0.049 % | ss | met |
+| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.019 % | ff, 1.5 V CM | met |
+| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 56.1 ns | ss, 0 C | met |
+| crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.4 dB | ff, 100 C | met |
+| power at 5 MS/s | ≤ 2 mW | 1.207 mW | tt | met |
+| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 134.8 uV | ff, 100 C | met |
+| stability_dm, phase margin in hold | ≥ 60 deg | 78.4 deg | ff, 0 C | met |
+| stability_cm, phase margin in hold | ≥ 45 deg | 103.4 deg | tt, 0 C | met |
+| startup of the bias | ≤ 10 us | 8.76 us | ss, 0 C, 1 us ramp | met |
 | sfdr, model_gain (real-number model) | | | | not built yet |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | not built yet |
-| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 6.58 mV | ss | met |
-| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 12.2 mV | ss | met |
-| ota_gbw (own) | ≥ 80 MHz | 81.9 MHz | ss, 100 C | met |
-| ota_margin (own) | ≥ 65 deg | 80.1 deg | ss, 100 C | met |
-| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 193.4 Ohm | ss, 0 C | met |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 7.34 mV | ss | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 7.34 mV | ss | met |
+| hold_cm_mismatch (own): the same, 10 mismatch samples | ≤ 15 mV | 31.6 mV | tt, sample 7 | missed, pending |
+| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.103 % | ss, sample 2 | met |
+| ota_gbw (own) | ≥ 80 MHz | 82.9 MHz | ss, 100 C | met |
+| ota_margin (own) | ≥ 65 deg | 79.8 deg | ss, 100 C | met |
+| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 190.5 Ohm | ss, 0 C | met |
 | reset_switch_resistance (own), S_x and S_o at 0.9 V | ≤ 200 Ohm | 150.1 Ohm | ss, 0 C | met |
-| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 22.7 Ohm | ss, 0 C | met |
-| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −149.8 dB | ff, 100 C | met |
-| trim_step (own) | 0.5115 to 0.5885 mV | 0.525 mV | ss, 0 C | met |
-| trim_range_low / trim_range_high (own) | ≥ 16 mV | 16.89 / 16.83 mV | ss, 0 C | met |
+| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 17.1 Ohm | ss, 0 C | met |
+| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −117.8 dB | ff, 100 C | met |
+| trim_step (own) | 0.5115 to 0.5885 mV | 0.572 mV | ff, 100 C | met |
+| trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
+| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −105.3 / −66.4 dB | ss 0.9 V / ff 0.3 V CM | met |
+
+The drawn blocks have one row each on the extracted block alone, in the
+same run.
+
+| Configuration, row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 84.1 MHz | ss, 100 C | met |
+| `cmfb.toml`, cm_error: sensed CM error at the end of phi1 | ±2 mV | −1.87 mV | tt, 0 C | met |
+
+The OTA measures 135.9 x 97.5 um and the CMFB 81.5 x 26.3 um. The planted
+layout fault (`tests/faults/phi2_by_cmc.patch`, a phi2 wire beside cmc) is
+caught by the CMFB row, and the circuit fault (`tests/faults/cf_oversize.patch`)
+by the gain row.
 
 What is not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The crossed corners, run outside CI, are
+in `doc/crossings.rst`.
 
 ## 3. Use
 
@@ -76,21 +97,32 @@ Two commands do the whole set-up on a fresh machine with the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make` | builds the control logic from source and runs the whole-circuit function bench at the typical corner, printing the held output of every channel |
-| `make test` | builds from source and runs the project's own tests (measurement procedures, loop-gain method, railed hold state, production trim with known offsets of ±12 mV) |
+| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist, production trim with known offsets of ±12 mV) |
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it
-installs what is missing, builds, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`.
+Other targets are listed in the following table.
+
+| Command | What it does |
+|---|---|
+| `make layout` | runs `layout/ota.tcl` and `layout/cmfb.tcl` in batch Magic and writes `build/gds/ota.gds` and `build/gds/cmfb.gds` |
+| `make pictures` | draws `doc/ota_layout.png` and `doc/cmfb_layout.png` from the built GDS with KLayout (`PYTHON_EXE` must have the klayout module) |
+| `make signoff` | runs `signoff run` on `signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml` |
+| `make crossings` | runs each block's shortest bench at the crossed corners of `crossings/crossings.toml`, outside CI (results in `doc/crossings.rst`) |
+
+`.ci/run` does what CI does: it installs what is missing, builds the logic
+and the layouts, runs `make test`, runs `signoff run` on every configuration
+in `signoff/` and prints `signoff/pending`.
 
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this design flow, which
-judges every bench against the locked limits in `signoff/rinth.limits.toml`.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+judges every bench against the locked limits in `signoff/*.limits.toml`. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in `signoff/pending`, with its reason.
 
-It also needs ngspice 45, Yosys with `read_slang`, `tclsh` 8.6, GNU make and
-`patch`, and the sky130A PDK under `$PDK_ROOT`.
+It also needs ngspice 45, Magic 8.3 and Netgen (layout, extraction and LVS
+inside `signoff`), KLayout (DRC inside `signoff`, and the layout pictures),
+Yosys with `read_slang`, `tclsh` 8.6, GNU make and `patch`, and the sky130A
+PDK under `$PDK_ROOT`.
 
 ## 5. Files
 
@@ -99,9 +131,11 @@ The following table lists the parts of the repository.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the top netlist |
+| `layout/` | Magic Tcl scripts of the drawn OTA and CMFB |
 | `rtl/` | control logic |
 | `benches/` | ngspice testbenches, one a figure, and the shared harness |
-| `scripts/` | Tcl: synthesis, the production trim procedure, measurements |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `scripts/` | Tcl: synthesis, the production trim procedure, measurements, the FFT; the layout picture script (Python, for KLayout) |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/` | configuration of the crossed-corner runs, outside CI |
 | `tests/` | tests of the measurement code and the trim procedure; planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, CPU times |
+| `doc/` | design review table, design notes, crossed corners, CPU times, layout pictures |
