@@ -54,3 +54,11 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1559 s
      - 48 s
      - 1788 s
+   * - vbp bypass, shorter degeneration resistor (96bb7f6), clean-clone CI, SIGNOFF OPEN; ota and cmfb SIGNOFF PASS
+     - 1354 s
+     - 47 s
+     - 1615 s
+   * - README and notes only (01deb98), clean-clone CI, same figures
+     - 1274 s
+     - 39 s
+     - 1545 s

@@ -255,8 +255,8 @@ or test that covers it. Figures are schematic unless marked extracted.
      - Serious
      - ``tests/faults/phi2_by_cmc.patch`` runs phi2 on met1 to the free
        track above cmc and 10 um along it, about 0.97 fF, with DRC and LVS
-       still clean. It moves the CMFB row to -3.1 to -4.4 mV (extracted),
-       which fails at every corner.
+       still clean. It moves the CMFB row to -2.4 to -4.0 mV (extracted,
+       CI run of 96bb7f6), which fails at every corner and temperature.
      - ``[[fault]]`` ``phi2_by_cmc`` of ``signoff/cmfb.toml``, built by
        ``make layout``.
    * - L5
