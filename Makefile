@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/rinth.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: all control function layout pictures crossings test signoff clean
+.PHONY: all control function logic flow layout pictures plots plot-linearity plot-settling plot-spectrum crossings powerup sweep test signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -27,6 +27,17 @@ build/control/control.v: rtl/control.sv scripts/synth_control.tcl
 
 build/control.spice: build/control/control.v scripts/control_spice.tcl
 	tclsh scripts/control_spice.tcl build/control/control.v build/control.spice
+
+# ----------------------------------------------------------------------------
+# Control logic in Icarus and through the OpenROAD flow
+# ----------------------------------------------------------------------------
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh scripts/logic.tcl
+
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=build/flow tclsh scripts/flow.tcl
 
 # ----------------------------------------------------------------------------
 # Drawn blocks
@@ -53,6 +64,33 @@ pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/cmfb.gds doc/cmfb_layout.png
 
 # ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Drawn from the run folders named below, by default those of signoff sim at
+# tt in this checkout, which are simulated first when they are missing. Give
+# RUN_NAME and the folders of another run to draw that one. The spectrum
+# needs the model bench's run and fails without it.
+RUN_NAME       ?= signoff sim of $(shell git rev-parse --short HEAD)
+LINEARITY_RUNS ?= build/signoff/rinth.sim.linearity/spec/linearity
+SETTLING_RUN   ?= build/signoff/rinth.sim.settling/spec/settling/tt_temp_0
+MODEL_RUN      ?= build/signoff/rinth.sim.model/spec/model/tt
+
+plots: plot-linearity plot-settling plot-spectrum
+
+plot-linearity:
+	test -d $(LINEARITY_RUNS)/tt_vicm_0.9 || $(MAKE) control layout
+	test -d $(LINEARITY_RUNS)/tt_vicm_0.9 || $(SIGNOFF) sim $(CONFIG) linearity --corner tt -j 2
+	tclsh scripts/plots.tcl linearity $(LINEARITY_RUNS) tt "$(RUN_NAME)" doc
+
+plot-settling:
+	test -d $(SETTLING_RUN) || $(MAKE) control layout
+	test -d $(SETTLING_RUN) || $(SIGNOFF) sim $(CONFIG) settling --corner tt -j 2
+	tclsh scripts/plots.tcl settling $(SETTLING_RUN) tt_0C "$(RUN_NAME)" doc
+
+plot-spectrum:
+	tclsh scripts/plots.tcl spectrum $(MODEL_RUN) "$(RUN_NAME)" doc
+
+# ----------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ----------------------------------------------------------------------------
 # Each block's shortest bench once at ss hot, ff cold at low supply, and with
@@ -63,6 +101,39 @@ crossings: control layout
 	$(SIGNOFF) sim crossings/crossings.toml -j $(shell nproc) --out build/crossings/signoff \
 	    sampler isolation track ota trimstep startup cmfb function >build/crossings/run.log 2>&1; \
 	    status=$$?; cat build/crossings/run.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Long model records, outside CI
+# ----------------------------------------------------------------------------
+# The model bench at each corner writes its parameter file, from which the
+# model runs a slow ramp (four levels a 10-bit code) and a 16384-sample
+# spectrum at each input CM. A missed row of the model bench does not stop
+# the records, a missing parameter file does. The figures are recorded in
+# doc/sweep.rst by hand from build/sweep/run.log, failures too.
+SWEEP_RUNS = build/signoff/rinth.sim.model/spec/model
+
+sweep: control layout
+	mkdir -p build/sweep
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j 3 >build/sweep/signoff.log 2>&1; \
+	    status=$$?; cat build/sweep/signoff.log; echo "signoff sim exit $$status"
+	jobs=""; for corner in tt ss ff; do \
+	    tclsh scripts/sweep.tcl $(SWEEP_RUNS)/$$corner/model.par build/sweep/$$corner \
+	        >build/sweep/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	status=0; for job in $$jobs; do wait $$job || status=1; done; \
+	for corner in tt ss ff; do echo "== $$corner"; cat build/sweep/$$corner.log; done >build/sweep/run.log; \
+	cat build/sweep/run.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Power-up from a supply ramp, outside CI
+# ----------------------------------------------------------------------------
+# The whole circuit for 24 us at tt, ss and ff. The figures are recorded in
+# doc/powerup.rst from build/powerup/run.log.
+powerup: control layout
+	mkdir -p build/powerup
+	$(SIGNOFF) sim records/powerup.toml -j 2 --out build/powerup/signoff powerup \
+	    >build/powerup/run.log 2>&1; \
+	    status=$$?; cat build/powerup/run.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

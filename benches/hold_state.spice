@@ -11,6 +11,7 @@
 .param phase1 = 0
 .param phase1e = 0
 .param phase2 = {vdd}
+.param code   = 32
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and phases
@@ -56,13 +57,29 @@ cwire_mux_p mux_p vss 45f
 cwire_mux_n mux_n vss 45f
 
 * ----------------------------------------------------------------------------
+* Trim code pins
+* ----------------------------------------------------------------------------
+vcode0 code0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vcode5 code5_src 0 {vdd*(floor(code/32)-2*floor(code/64))}
+rcode0 code0_src code0 {rdrive}
+rcode1 code1_src code1 {rdrive}
+rcode2 code2_src code2 {rdrive}
+rcode3 code3_src code3 {rdrive}
+rcode4 code4_src code4 {rdrive}
+rcode5 code5_src code5 {rdrive}
+
+* ----------------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------------
 xsampler mux_p mux_n x_p x_n out_p out_n vcm p1 p1_b p1e p1e_b p2 p2_b vdd vss sampler
 xota x_n x_p ota_out_p ota_out_n cmc_ota trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss ota
 xcmfb out_p out_n vcm vbcm cmc logic0 p1 p1_b p2 p2_b vdd vss cmfb
 xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss bias
-xtrim logic0 logic0 logic0 logic0 logic0 logic1 vbdac vcm trim_p trim_n vdd vss trim_dac
+xtrim code0 code1 code2 code3 code4 code5 vbdac vcm trim_p trim_n vdd vss trim_dac
 cwire_out_p out_p vss 25f
 cwire_out_n out_n vss 25f
 cadc_p out_p 0 {cadc}

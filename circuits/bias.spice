@@ -67,21 +67,58 @@ xbn_n  bn_m   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  
 * ----------------------------------------------------------------------------
 * Sink replica (vbcm)
 * ----------------------------------------------------------------------------
-* one of the three cmc fingers at 10 uA, the same as the vbn finger, because
-* the trim DAC returns its common current and the sinks carry the full 40 uA
-xbc_s  bc_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbc_c  vbcm   vbpc   bc_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbc_nc vbcm   vbnc   bc_m   vss sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xbc_n  bc_m   vbcm   vss    vss sky130_fd_pr__nfet_01v8 w=5    l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+* Two copies of one cmc finger at 10 uA, the same as the vbn finger, because
+* the trim DAC returns its common current and the sinks carry the full 40 uA.
+* Any error of vbcm moves the held output CM one for one, and two copies cut
+* the share of a single PMOS source and NMOS finger by the square root of 2.
+xbc_s1   bc_s1   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbc_c1   vbcm    vbpc    bc_s1   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbc_nc1  vbcm    vbnc    bc_m1   vss  sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xbc_n1   bc_m1   vbcm    vss     vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbc_s2   bc_s2   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbc_c2   vbcm    vbpc    bc_s2   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbc_nc2  vbcm    vbnc    bc_m2   vss  sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xbc_n2   bc_m2   vbcm    vss     vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * Tail replica (vbtail)
 * ----------------------------------------------------------------------------
-* one of the 20 tail fingers at 10 uA
-xbt_s  bt_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c  vbtail vbpc   bt_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc vbtail vbnc   bt_m   vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n  bt_m   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+* Eight copies of one tail finger at 10 uA. The tail's 150 uA a side is set
+* against the 40 uA of the output branch, so a single PMOS source here moved
+* the held output CM by about 7 mV for each mV of its mismatch, the largest
+* share of the CM spread. Eight copies cut that share by the square root of 8.
+xbt_s1   bt_s1   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c1   vbtail  vbpc    bt_s1   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc1  vbtail  vbnc    bt_m1   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n1   bt_m1   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s2   bt_s2   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c2   vbtail  vbpc    bt_s2   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc2  vbtail  vbnc    bt_m2   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n2   bt_m2   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s3   bt_s3   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c3   vbtail  vbpc    bt_s3   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc3  vbtail  vbnc    bt_m3   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n3   bt_m3   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s4   bt_s4   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c4   vbtail  vbpc    bt_s4   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc4  vbtail  vbnc    bt_m4   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n4   bt_m4   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s5   bt_s5   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c5   vbtail  vbpc    bt_s5   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc5  vbtail  vbnc    bt_m5   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n5   bt_m5   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s6   bt_s6   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c6   vbtail  vbpc    bt_s6   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc6  vbtail  vbnc    bt_m6   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n6   bt_m6   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s7   bt_s7   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c7   vbtail  vbpc    bt_s7   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc7  vbtail  vbnc    bt_m7   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n7   bt_m7   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
+xbt_s8   bt_s8   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
+xbt_c8   vbtail  vbpc    bt_s8   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+xbt_nc8  vbtail  vbnc    bt_m8   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
+xbt_n8   bt_m8   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Trim DAC reference (vbdac)

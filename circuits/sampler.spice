@@ -7,15 +7,18 @@
 * ----------------------------------------------------------------------------
 * Input switches S_in
 * ----------------------------------------------------------------------------
-* Sized as the mux gates, so the LVT nfet covers up to about 1 V at ss and the
-* small pfet keeps its channel charge out of the track HD3. Drains face the
-* mux node.
-xn_in_p  mux_p phi1   bot_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=126.96 ps=137.54
+* The LVT nfet covers up to about 1 V at ss. It is wider than the mux nfets
+* because S_in drives only the plate, so its share of the resistance bump near
+* 1 V costs less delay, and the wider nfet holds the path curvature at ss
+* under 30 Ohm. The pfet stays small, because its channel charge and that of
+* the S_sh dummies switch on near 0.4 V at ff and 100 C and set the track HD3
+* at 0.3 V CM. Drains face the mux node.
+xn_in_p  mux_p phi1   bot_p vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30
++ ad=21.75 as=23.2 pd=158.7 ps=169.28
 xp_in_p  mux_p phi1_b bot_p vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6
 + ad=8.7 as=11.6 pd=61.74 ps=82.32
-xn_in_n  mux_n phi1   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=126.96 ps=137.54
+xn_in_n  mux_n phi1   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30
++ ad=21.75 as=23.2 pd=158.7 ps=169.28
 xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6
 + ad=8.7 as=11.6 pd=61.74 ps=82.32
 
@@ -23,13 +26,13 @@ xp_in_n  mux_n phi1_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=6
 * Shunting switch S_sh
 * ----------------------------------------------------------------------------
 * The plates meet anywhere from 0.3 to 1.5 V. The nfet matches S_in, so their
-* channel charges cancel on the plates (9 um2 a plate each), and it carries
+* channel charges cancel on the plates (11.25 um2 a plate each), and it carries
 * the levels up to about 1 V, so the pfet only covers the rest (200 Ohm at
 * 1.0 V, ss, 0 C). Pfet L = 0.5, because in track the off pfet leaks from the
 * higher plate to the lower one at ff and 100 C, and that differential
 * current compresses the sample at 1.5 V CM.
-xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=126.96 ps=137.54
+xn_sh    bot_p phi2   bot_n vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30
++ ad=21.75 as=23.2 pd=158.7 ps=169.28
 xp_sh    bot_p phi2_b bot_n vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10
 + ad=14.5 as=17.4 pd=102.9 ps=123.48
 

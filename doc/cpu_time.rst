@@ -20,6 +20,10 @@ After the switches were resized for the track distortion, the same bench
 took 87.41 s at tt (48.6 s for each microsecond), with the schematic OTA
 and CMFB. It was not timed alone with the extracted OTA and CMFB.
 
+The power-up testbench (``make powerup``, 24 us of whole-circuit transient
+with the extracted OTA and CMFB) took 23.5 to 23.8 minutes a corner with two
+corners running at once, about 59 s for each microsecond.
+
 2. Sign-off run
 ---------------
 
@@ -62,3 +66,11 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1274 s
      - 39 s
      - 1545 s
+   * - Model, logic and flow benches, resized track path, bias replicas (ac3242f), clean-clone CI, SIGNOFF PASS on all three; the model bench ran its decks one after another and the tests ran before the sign-off
+     - 1659 s
+     - 273 s
+     - 2080 s
+   * - Model bench with its decks side by side, tests beside the sign-off (e90447b), clean-clone CI, SIGNOFF PASS on all three, same figures but the model's 1 ns spectra; the CI time misses its 30-minute aim
+     - 2001 s
+     - 141 s
+     - 2144 s

@@ -145,11 +145,38 @@ of their own, so the whole-circuit ``function`` bench stands for them.
      - 6.31
      - 7.21
 
-Every block works at every crossing. The track distortion misses its -65 dB
-budget at ss_hot (-60.5 dB) and ff_cold_low (-64.8 dB), both at 0.9 V CM
-and the only CM that the crossing run visits. The nfet-heavy switches lose
-overdrive at 1.71 V when hot, and the slow LVT pfets then carry the top of
-the window. Both cases are listed in ``signoff/pending`` as
-``crossing_track``. The sampler's curvature, a budget of the plan and not a
-row at these corners, is 70 and 81 Ohm at ss_hot and ff_cold_low (note 15
-of the design notes).
+Every block works at every crossing. With the first track-path sizes the
+track distortion missed its -65 dB budget at ss_hot (-60.5 dB) and
+ff_cold_low (-64.8 dB), both at 0.9 V CM and the only CM that the crossing
+run visits. The nfet-heavy switches lose overdrive at 1.71 V when hot, and
+the slow LVT pfets then carry the top of the window. The sampler's
+curvature, a budget of the plan and not a row at these corners, was 70 and
+81 Ohm at ss_hot and ff_cold_low (note 15 of the design notes).
+
+After the resize of note 18 of the design notes, the ``track`` bench alone
+was run again at the four crossings (``signoff sim crossings/crossings.toml
+track``, schematic). The following table gives its figures at 0.9 V CM,
+which all meet the budget. The other benches of the table above were not
+run again with the new sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - ss_hot
+     - ff_cold_low
+     - ss_passive_low
+     - ff_passive_high
+   * - ``track``, HD3 at 0.9 V CM
+     - -65 dB
+     - -65.42
+     - -67.97
+     - -69.37
+     - -94.78
+   * - ``track``, HD2 at 0.9 V CM
+     - -65 dB
+     - -110.8
+     - -120.3
+     - -107.0
+     - -115.8

@@ -260,7 +260,8 @@ keeps L = 0.5 um, because at 0.35 um its leakage at ff and 1.5 V CM gave
 and a 100/0.5 pfet, with dummies of 29/0.5 from the charge balance of
 note 9. With these sizes the worst HD3 is -66.4 dB (ff, 0.3 V CM) and the
 worst HD2 -105.3 dB, and the held output CM is within 9.9 mV of vcm.
-The sizes named in notes 6 and 9 are those of the first cut.
+The sizes named in notes 6 and 9 are those of the first cut, and note 18
+gives the sizes that replaced these.
 
 The plan's curvature budget of 30 Ohm (R(CM) less the mean of R(CM +-
 0.2 V)) predicted HD3 from R_on(V) alone, which case L1 of the review showed
@@ -309,3 +310,107 @@ final current 8.76 us after the supply at ss and 0 C, against 2.28 us
 before. The start-up injector on vbp is now 2/2 instead of 0.42/2, which
 took 9.49 us down to 8.76 us. The row (10 us) is met, and the plan's 5 us
 budget is missed.
+
+18. Track HD5 at ss and 0.9 V CM
+--------------------------------
+
+The first run of the model bench gave an SFDR of 61.3 dB at ss, 0 C and
+0.9 V CM against the 62 dB row, limited by the fifth harmonic. The
+transistor ``track`` deck showed the same at that corner (HD3 -67.4 dB, HD5
+-60.2 dB, HD7 -67.6 dB), which its rows did not see, because they judge HD2
+and HD3 only. Above about 1 V the LVT nfets fade while the pfets are still
+weak, so the path resistance peaks near 1.02 V (367 Ohm for the T-switch and
+180 Ohm for S_in at ss). The track delay then rises steeply from 0.9 to
+1.0 V and falls again, a hump at +-0.1 V about the CM that is mostly fifth
+and seventh harmonic.
+
+Wider pfets lower the peak but add channel charge that switches on near
+0.4 V at ff and 100 C, which sets the HD3 at 0.3 V CM. Both mux pfets at
+twice their width gave HD5 -70.8 dB but HD3 -60.1 dB at ss and 0.9 V, and
+SFDR 60.1 dB (model bench, ss). All nfets of the path at twice their width
+gave HD3 -53.6 dB. About 350 candidates were then ranked with a quick
+estimate of the track delay from an AC run at each level, which matched
+the track deck within 1 dB at the first sizes. Widths alone trade the HD3
+at ff and 0.3 V against the HD5 at ss and 0.9 V.
+
+The mux input gate is now a 90/0.15 nfet, so that it fades more gently,
+with an 85/0.35 pfet that lowers the peak. The mux output pfet is 90/0.45,
+whose off leakage at ff, 100 C and 1.5 V CM still gives -74 dB (an
+estimated -54 dB at L = 0.35). S_in has a 150/0.15 nfet, which holds the
+path curvature at 19.5 Ohm, and the S_sh nfet follows it. The model gives
+SFDR 71.0, 64.9 and 65.1 dB at tt, ss and ff, and the track HD3 is -65.6 dB
+at worst (ff, 0.3 V CM), so that row keeps only 0.6 dB.
+
+19. Real-number model
+---------------------
+
+The model reproduces the transistor track HD3 within 2.2 dB at every corner
+and CM, including the -101 dB null at ff and 0.9 V, because its path takes
+R(V) of both switches, C(V) of the input, mux and plate nodes and the
+leakage into each node, per side, from an AC run of the held path at 37
+levels. Two faults of the first cut were found by the logic bench. The
+hold read the trim code at the same rising edge of phi2 at which the
+control registers it, so the held output showed the previous code. It now
+reads the code 10 ps after the edge. The code term was evaluated on the
+unsigned 6-bit code, so codes below 32 held -9.4 V. It is now taken as a
+real number.
+
+From the hold-side parameters alone (Cs, Cf, Cp and the summing node
+against the output) the model's gain error was 0.07 % from the transistors
+at ff and 100 C against the 0.05 % row. A probe of the whole circuit showed
+the cause: when S_x opens, its channel charge splits between the summing
+node and vcm in a ratio that depends on the plate level through the
+resistance of S_in, which puts a differential charge on the islands in
+proportion to the signal. ``benches/model_sample.spice`` now samples two DC
+levels with the real phases and takes the island charge just after phi1e
+falls, which gives a sampling gain of +0.010, -0.010 and +0.056 % at tt, ss
+and ff. Read at 99 ns instead, after S_in had opened and dragged the plates
+by up to 64 mV, the island charge depended on the exact island capacitance,
+and the figure came out 0.1 % too high at every corner. With the sampling
+gain the model differs from the transistor gain bench by 0.005 to 0.012 %.
+
+Under the sign-off ``.spiceinit`` (``ngbehavior=hsa``) a DC sweep of the
+hold state falls back on gmin stepping at every point, and a transient
+with the 1 TH DC paths fails at its first step. The gain curve is therefore
+taken from a slow charge ramp, rising and falling and averaged, on a copy
+of the core with 10 GOhm paths from each summing node to its output. Its
+summing-node capacitance comes from the shunt-current injection, which is
+flat from 100 kHz to 30 MHz, because the series injection drives the OTA's
+inner nodes far from their levels and read 158 and 308 fF.
+
+20. Output common mode under mismatch
+-------------------------------------
+
+With 10 mismatch samples at tt the held output CM was 3.6 to 32.0 mV from
+vcm against the 15 mV row, offset the same way on every channel. Hold-state
+operating points with mismatch in one block at a time put it in the bias
+block (about 7 mV over 20 seeds, the OTA 1.4 mV, the trim DAC 0.3 mV, the
+CMFB, sampler, multiplexer and clocks nothing). A 1 mV gate offset on the
+single PMOS source of the vbtail replica moved the output CM by 4.2 mV in
+the operating point and about 7 mV in the transient, because the tail's
+150 uA a side is set against a 40 uA output branch and the CMFB corrects
+through only three sink fingers. The vbcm replica adds about 1 mV per mV.
+The vbtail replica is now eight copies of its branch and the vbcm replica
+two, each a separate instance with its own mismatch draw, which costs about
+80 uA. The row reads 1.8 to 9.2 mV (``function``, tt, 10 samples,
+schematic bias with the extracted OTA and CMFB). The lower impedance on
+vbcm halves the switch kick that the refresh capacitors sample (note 14),
+which had partly cancelled a positive error at ff, so ``hold_cm`` is now
+6.1 mV at ss and 10.9 mV at ff (7.9 and 6.6 mV before). Bias start-up at ss
+and 0 C is 9.20 us (8.76 us before), and the bias draws about 168 uA
+against the plan's 100 uA.
+
+21. Logic bench, flow and plot scripts
+--------------------------------------
+
+Icarus would not pass a string parameter of the logic testbench on to the
+model's ``PARAMS``, so the parameter file now reaches the model as a macro.
+A check placed exactly on the rising edge of phi2 gave a result that
+depended on event order, so every check of the bench now waits for an
+absolute time inside the period. OpenSTA reports an unconstrained path as
+an infinite slack, which Tcl's number test accepts, so the slack reader
+takes only a plain number within 1e6 ns. A flow report case named ``*.log``
+was silently left out by ``.gitignore`` and is now a ``.txt`` file. The
+power-up bench first ran for 3.2 us and ended with the bias still off, so
+it now runs for 24 us. ImageMagick refused the clip path of the plots while
+its name was in single quotes, and takes it in double quotes.

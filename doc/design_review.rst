@@ -227,19 +227,29 @@ or test that covers it. Figures are schematic unless marked extracted.
      - The track path distorts far more than R_on(V) predicts, and a model
        with R_on(V) alone would hide it.
      - Serious
-     - Circuit part as V3. Model part not built yet: the model takes C(V)
-       of the path per side and its bench compares its track HD3 with the
-       transistor ``track`` bench.
-     - Rows ``track_hd2`` and ``track_hd3``; the model rows are listed in
-       ``signoff/pending``.
+     - Circuit part as V3, with the sizes of note 18 of the design notes.
+       The model takes R(V) of both switches, C(V) of the input, mux and
+       plate nodes and the leakage into each, per side, from an AC run of
+       the held path at 37 levels (``benches/model_path.spice``). Its bench
+       runs the transistor ``track`` deck at the same corner and compares
+       the track HD3 at CMs of 0.3, 0.9 and 1.5 V: within 2.2 dB at every
+       corner (model bench, schematic path). It also showed an HD5 of
+       -60.2 dB at ss and 0.9 V that the track rows did not judge, which
+       the resize of note 18 took to -63.6 dB.
+     - Rows ``track_hd2`` and ``track_hd3``; row ``model_track_hd3``
+       (project's own, 3 dB) and row ``sfdr`` of the ``model`` bench at
+       every corner; ``tests/model_test.tcl``.
    * - L2
      - A model with one R_on(V) curve cannot see a one-sided slip of S_in,
        and a symmetric slip leaves SFDR above 62 dB.
      - Serious
-     - Not built yet: the model takes its path parameters per side, and the
-       second circuit fault is a one-sided slip of S_in aimed at the SFDR
-       row.
-     - Listed in ``signoff/pending`` (``model``, ``fault_model_circuit``).
+     - The model's path tables are per side. The second circuit fault,
+       ``tests/faults/s_in_narrow_p.patch``, draws S_in of the positive
+       side at about a quarter of its width. The model bench then gives an
+       HD2 of -51.1 dB at ss and 0.9 V CM (SFDR 51.1 dB), and 64.0 and
+       65.8 dB at tt and ff (model bench on a patched copy, schematic path).
+     - ``[[fault]]`` ``s_in_narrow_p`` of ``signoff/rinth.toml``, aimed at
+       ``spec:sfdr``.
    * - L3
      - The MIM generator has its bottom plate on met3 and reaches the top
        plate only through met4. Hanging cmc on the met3 plates reverses the
@@ -284,7 +294,13 @@ or test that covers it. Figures are schematic unless marked extracted.
      - A trim code registered on the falling edge of phi2 changes the DAC
        after the sample, so only an exact latency rule catches it.
      - Minor
-     - Not built yet: the logic bench checks the latency of select, code
-       and reset as rules, and the logic fault is a channel decode off by
-       one.
-     - Listed in ``signoff/pending`` (``logic_bench``, ``fault_logic``).
+     - The logic bench (``benches/logic_tb.sv`` around ``rtl/control.sv``
+       and the model) checks as rules that select and code change exactly
+       at the next rising edge of phi2, that the next held output comes
+       from that channel with that code, and that reset gives code 32,
+       every channel off and the CMFB reset. A code registered on the
+       falling edge fails 843 of 2273 checks (``tests/logic_test.tcl``).
+       The logic fault is the channel decode off by one, which fails 1760
+       of 1981.
+     - Row ``logic_bench``; ``[[fault]]`` ``decode_off_by_one`` of
+       ``signoff/rinth.toml``; ``tests/logic_test.tcl``.

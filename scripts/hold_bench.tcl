@@ -89,15 +89,18 @@ proc hold_bench::ota_devices {netlist} {
 # Writes NAME.sp with the given parameters, netlist lines and control lines. The control
 # block starts with the operating point: the two output offsets from vcm as
 # "operating k:" lines and each OTA device's |vds| - |vdsat| as "saturation
-# k:" lines.
-proc hold_bench::write_deck {name parameters control {lines {}}} {
+# k:" lines. STATE names another copy of the static core.
+proc hold_bench::write_deck {name parameters control {lines {}} {state {}}} {
     variable root
     lassign [environment] folder header netlist
     set devices [ota_devices $netlist]
+    if {$state eq {}} {
+        set state [file join $root benches hold_state.spice]
+    }
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle "* $name on the static core"
-    foreach path [list $header $netlist [file join $root benches hold_state.spice]] {
+    foreach path [list $header $netlist $state] {
         puts $handle ".include \"$path\""
     }
     foreach {key value} $parameters {

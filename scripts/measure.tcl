@@ -83,14 +83,11 @@ proc measure::waveform {text} {
 # ----------------------------------------------------------------------------
 # End-point linearity
 # ----------------------------------------------------------------------------
-# Largest distance of (x, y) from the line through the first and last points,
-# as a percentage of span.
-proc measure::endpoint_error {xs ys span} {
+# Signed distance of each (x, y) from the line through the first and last
+# points.
+proc measure::endpoint_deviation {xs ys} {
     if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
         error "measure: end-point fit needs three or more pairs"
-    }
-    if {$span <= 0} {
-        error "measure: span must be positive"
     }
     set x0 [lindex $xs 0]
     set y0 [lindex $ys 0]
@@ -100,12 +97,17 @@ proc measure::endpoint_error {xs ys span} {
         error "measure: end points share one input level"
     }
     set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
+    return [lmap x $xs y $ys {expr {$y - $y0 - $slope * ($x - $x0)}}]
+}
+
+# Largest distance from that line, as a percentage of span.
+proc measure::endpoint_error {xs ys span} {
+    if {$span <= 0} {
+        error "measure: span must be positive"
+    }
     set worst 0.0
-    foreach x $xs y $ys {
-        set deviation [expr {abs($y - $y0 - $slope * ($x - $x0))}]
-        if {$deviation > $worst} {
-            set worst $deviation
-        }
+    foreach deviation [endpoint_deviation $xs $ys] {
+        set worst [expr {max($worst, abs($deviation))}]
     }
     return [expr {100.0 * $worst / $span}]
 }

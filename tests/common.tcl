@@ -45,6 +45,25 @@ proc summary {label} {
     exit [expr {$failed > 0}]
 }
 
+# An empty folder under build/tests for a script's own cases, and a file
+# written there.
+proc scratch_folder {name} {
+    global root scratch
+    set scratch [file join $root build tests $name]
+    file delete -force $scratch
+    file mkdir $scratch
+    return $scratch
+}
+
+proc write_case {name content} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $content
+    close $handle
+    return $path
+}
+
 # A folder set up as the sign-off tool sets up a command bench at the
 # typical corner, with the leaf schematics as the netlist and the kit's
 # standard cells for the control logic.

@@ -1,0 +1,611 @@
+.. ===========================================================================
+.. datasheet.rst    Rinth multiplexer and track-and-hold datasheet
+.. ===========================================================================
+
+Rinth datasheet
+===============
+
+1. Description
+--------------
+
+Rinth is an eight-channel analog multiplexer and differential switched-
+capacitor track-and-hold for the SKY130 process. It selects one of eight
+differential sense pairs and holds twice their difference around 0.9 V for a
+monitor ADC sampling at 5 MS/s. The input common mode never reaches the
+amplifier. During hold a shunting switch (S_sh) joins the input-side plates of
+the two 2 pF sampling capacitors, so only the differential charge moves onto
+the 1 pF feedback capacitors (EE247 lecture 18, Input Common-Mode
+Cancellation, and Differential T/H Combined with Gain Stage). A 6-bit current
+DAC on the folding nodes of the OTA trims the input-referred offset in steps of
+about 0.55 mV over at least 16 mV either way.
+
+The multiplexer is made of transmission-gate T-switches. The sampling network
+uses bottom-plate sampling on MIM capacitors, the amplifier is a folded-cascode
+OTA with a switched-capacitor CMFB, and a constant-gm reference with a start-up
+circuit biases every block. A small register block, clocked by phi2, holds the
+channel select, the trim code and the reset state.
+
+.. code-block:: text
+
+    in_p0..7 --+  T-switch mux   mux_p - S_in -|Cs+ 2p|- x_p -+-|Cf+ 1p|-+- out_p -- 2 pF
+               +- 16 mux_switch                 phi1 S_x phi1e-+          |
+    in_n0..7 --+                             S_sh phi2      +--+--+  S_o phi1
+                              mux_n - S_in -|Cs- 2p|- x_n -| OTA |-+-|Cf- 1p|- out_n -- 2 pF
+    sel0..2, trim0..5, rst_n - control (on phi2) - en0..7, code0..5 - trim_dac - OTA folding nodes
+    phi1, phi1e, phi2 - clock_driver - switch gates     bias (constant-gm, start-up) - OTA, CMFB, DAC
+    vcm (0.9 V) - S_x, CMFB reference, DAC replica       cmfb (switched-capacitor) - OTA cmc
+
+2. Pins
+-------
+
+The following table lists the pins of the top cell ``rinth`` in the order of
+its subcircuit. Every logic pin is in the vdd domain and is read as a CMOS
+level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - in_p0 .. in_p7
+     - input
+     - analog
+     - Positive input of channels 0 to 7
+   * - in_n0 .. in_n7
+     - input
+     - analog
+     - Negative input of channels 0 to 7
+   * - out_p, out_n
+     - output
+     - analog
+     - Held output, out_p - out_n = 2 (in_p - in_n) around vcm, valid at the
+       end of phi2
+   * - vcm
+     - input
+     - analog
+     - Common-mode reference, 0.9 V. Sets the summing nodes in track, the
+       CMFB target and the trim DAC replica
+   * - phi1
+     - input
+     - logic
+     - Track phase. Closes S_in and S_o and refreshes the CMFB
+   * - phi1e
+     - input
+     - logic
+     - Early track phase. Closes S_x; its fall is the sampling instant
+   * - phi2
+     - input
+     - logic
+     - Hold phase. Closes S_sh and clocks the control registers on its
+       rising edge
+   * - sel0 .. sel2
+     - input
+     - logic
+     - Channel select, binary, sel0 is the least significant bit
+   * - trim0 .. trim5
+     - input
+     - logic
+     - Offset trim code, binary, trim0 is the least significant bit. Raising
+       the code moves out_p - out_n negative
+   * - rst_n
+     - input
+     - logic
+     - Reset, active low, asynchronous assertion
+   * - vdd
+     - supply
+     - 1.8 V
+     - Supply of every block
+   * - vss
+     - supply
+     - ground
+     - Ground and substrate
+
+3. Operating conditions
+-----------------------
+
+The following table gives the conditions under which the figures of section 4
+hold. The three phases, the select and trim codes, rst_n and vcm come from the
+host.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - 1.80 V typical
+   * - Temperature
+     - 0 to 100 C
+     - 27 C typical
+   * - Differential input
+     - -400 to +400 mV
+     - in_p - in_n of the selected channel
+   * - Input common mode
+     - 0.3 to 1.5 V
+     - every input stays within 0.1 to 1.7 V
+   * - Source impedance
+     - 1 kOhm per side
+     - every channel, selected or not
+   * - Sample rate
+     - 5 MS/s
+     - 200 ns period, phases as in section 5
+   * - Clock and logic drivers
+     - 100 Ohm, 0.5 ns edges
+     - full swing from vss to vdd
+   * - Output load
+     - 2 pF per side
+     - ADC input, to ground
+   * - Reference vcm
+     - 0.9 V through 100 Ohm or less
+     - switched-capacitor load from S_x and the CMFB refresh
+   * - Bias
+     - internal
+     - constant-gm reference on ``res_high_po`` with a start-up circuit, no pin
+
+4. Electrical characteristics
+-----------------------------
+
+The following table gives every figure of the sign-off run at the three
+corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
+ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
+clean-clone CI run of commit e90447b, which ran ``signoff run`` on
+``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
+ended in SIGNOFF PASS on all three. Where a row adds temperatures, CMs or
+mismatch samples, the worst of them is given, with the case in parentheses.
+The source column says what was simulated: "core extracted" is the whole
+circuit with the capacitance-only extraction of the drawn OTA and CMFB and
+every other block (multiplexer, sampler, bias, trim DAC, clock driver,
+control logic as kit cells) from its schematic with estimated wire loads.
+"Model" is the real-number model with the block parameters of that corner
+(section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Held error against 2 x input, 8 channels (mV)
+     - 16 max
+     - 0.659
+     - 0.940
+     - 1.164
+     - core extracted
+   * - Offset after trim, CMs 0.3, 0.9 and 1.5 V, 10 mismatch samples (mV)
+     - -1 to +1
+     - +0.298 (sample 6)
+     - +0.278 (sample 6)
+     - +0.302 (sample 9)
+     - core extracted
+   * - Gain error against 2, before trim (%)
+     - -0.5 to +0.5
+     - -0.014
+     - -0.049
+     - -0.013
+     - core extracted
+   * - Gain error, 10 mismatch samples (%)
+     - -0.5 to +0.5
+     - -0.067 (sample 2)
+     - -0.102 (sample 2)
+     - -0.064 (sample 2)
+     - core extracted
+   * - Static linearity, end-point line, 17 levels, share of 1.6 V (%)
+     - 0.05 max
+     - 0.0047 (0.9 V CM)
+     - 0.0042 (1.5 V CM)
+     - 0.0271 (1.5 V CM)
+     - core extracted
+   * - Settling of a full-scale step to 0.5 mV, from the start of hold (ns)
+     - 80 max
+     - 49.1 (0 C)
+     - 58.5 (0 C)
+     - 39.1 (0 C)
+     - core extracted
+   * - Crosstalk from an off channel, 2.5 MHz full scale, 100 C (dB)
+     - -60 max
+     - -88.4
+     - -88.6
+     - -88.4
+     - core extracted
+   * - SFDR at 2.3 MHz, 1024 samples, worst of CMs 0.3, 0.9 and 1.5 V (dB)
+     - 62 min
+     - 70.97 (1.5 V CM)
+     - 64.87 (0.9 V CM)
+     - 65.05 (0.3 V CM)
+     - model
+   * - Model gain error against the transistors (%)
+     - 0.05 max
+     - 0.0048
+     - 0.0075
+     - 0.0095
+     - model against core extracted
+   * - Supply power at 5 MS/s, full-scale input (mW)
+     - 2 max
+     - 1.361
+     - not run
+     - not run
+     - core extracted
+   * - Input-referred noise at 100 C, estimate from .noise (uV rms)
+     - 150 max (stretch)
+     - 129.7
+     - 124.8
+     - 134.8
+     - core extracted
+   * - Phase margin of the differential loop in hold (deg)
+     - 60 min
+     - 79.0 (0 C)
+     - 79.4 (100 C)
+     - 78.3 (0 C)
+     - core extracted
+   * - Phase margin of the common-mode loop in hold (deg)
+     - 45 min
+     - 99.7 (0 C)
+     - 100.3 (0 C)
+     - 99.6 (0 C)
+     - core extracted
+   * - Bias start-up to 5 % of final current, 1 us supply ramp (us)
+     - 10 max
+     - 6.98 (0 C)
+     - 9.20 (0 C)
+     - 5.45 (0 C)
+     - bias schematic, OTA and CMFB extracted
+   * - Output CM error of the first sample after reset (mV)
+     - 10 max
+     - 1.45
+     - 6.12
+     - 7.68
+     - core extracted
+   * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
+     - 15 max
+     - 2.03
+     - 6.12
+     - 10.88
+     - core extracted
+   * - The same, 10 mismatch samples (mV)
+     - 15 max
+     - 9.17 (sample 7)
+     - not run
+     - not run
+     - core extracted
+   * - Trim step, input-referred (mV)
+     - 0.5115 to 0.5885
+     - 0.542 to 0.570
+     - 0.538 to 0.565
+     - 0.544 to 0.572
+     - schematic (trim DAC)
+   * - Trim reach from mid code to code 0 and to code 63, 10 mismatch samples (mV)
+     - 16 min
+     - 16.87, 16.84 (0 C, sample 5)
+     - 16.66, 16.62 (0 C, sample 5)
+     - 17.01, 16.99 (0 C, sample 5)
+     - schematic (trim DAC)
+   * - OTA unity-gain frequency, hold-state load, 100 C (MHz)
+     - 80 min
+     - 107.0
+     - 84.1
+     - 141.9
+     - extracted OTA
+   * - OTA phase margin, hold-state load, 100 C (deg)
+     - 65 min
+     - not run
+     - 79.8
+     - not run
+     - OTA and CMFB extracted
+   * - CMFB sensed CM error at the end of phi1 (mV)
+     - -2 to +2
+     - -1.85 (0 C)
+     - -1.46 (0 C)
+     - -1.59 (0 C)
+     - extracted CMFB
+   * - Largest switch on-resistance, 0.1 to 1.7 V (Ohm)
+     - 200 max
+     - not run
+     - 183.0
+     - not run
+     - schematic (sampler)
+   * - S_x and S_o on-resistance at 0.9 V (Ohm)
+     - 200 max
+     - not run
+     - 150.1
+     - not run
+     - schematic (sampler)
+   * - Off T-switch isolation at 2.5 MHz, 100 C (dB)
+     - -80 max
+     - -125.9
+     - -127.7
+     - -120.5
+     - schematic (multiplexer)
+   * - Track HD2, 2.2998 MHz, +-0.2 V a side, worst CM (dB)
+     - -65 max
+     - -113.0 (0.3 V CM)
+     - -106.8 (0.9 V CM)
+     - -112.8 (0.3 V CM)
+     - schematic (multiplexer, sampler)
+   * - Track HD3, the same (dB)
+     - -65 max
+     - -71.3 (1.5 V CM)
+     - -70.7 (0.9 V CM)
+     - -65.6 (0.3 V CM)
+     - schematic (multiplexer, sampler)
+   * - Model track HD3 against the transistors, largest difference over the CMs (dB)
+     - 3 max
+     - 0.34
+     - 1.52
+     - 2.20
+     - model against schematic
+   * - Self-checking logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0 of 1981 checks, 0
+     - same run
+     - same run
+     - RTL in Icarus, with the model
+   * - Routing DRC and antenna violations; worst setup or hold slack at the slow and fast library corners, 5 % derate (ns)
+     - 0; 0 min
+     - 0; +1.821 (slow), +0.507 (fast)
+     - same run
+     - same run
+     - OpenROAD flow on sky130_fd_sc_hd
+
+The unity-gain frequency of the OTA is the row of ``signoff/ota.toml``, where
+the CMFB is its schematic. The same figure with both blocks extracted in the
+whole-circuit hold load is 82.9 MHz at ss and 100 C. The logic rows run once,
+because no process corner bears on an RTL simulation, and the flow times its
+own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell libraries.
+
+The following plots show the held output and its error from the end-point line
+at tt for the three input CMs, from the linearity runs of the same CI run. The
+dashed lines mark 0.05 % of the 1.6 V span.
+
+.. image:: transfer_tt.png
+
+.. image:: inl_tt.png
+
+The following plots show the two full-scale steps of the settling bench at tt
+and 0 C from the same CI run, and their error from the final value with the
+0.5 mV band.
+
+.. image:: settling_tt_0C.png
+
+.. image:: settling_error_tt_0C.png
+
+The following plots show the model's output spectrum at 2.2998 MHz (1024
+samples at 5 MS/s, full scale) at ss, the corner of the lowest SFDR, for the
+three input CMs, from the model bench of the same CI run. At 0.9 V CM the
+largest spur is the fifth harmonic of the track path, which folds to 1.50 MHz.
+
+.. image:: spectrum_0.3.png
+
+.. image:: spectrum_0.9.png
+
+.. image:: spectrum_1.5.png
+
+5. Timing
+---------
+
+The host supplies three phases at 5 MS/s. The following table gives their
+timing within the 200 ns period, with 0.5 ns edges centred on the times given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Phase
+     - High
+     - Drives
+   * - phi1
+     - 0 to 96 ns
+     - S_in, S_o and the CMFB refresh (track)
+   * - phi1e
+     - 0 to 94 ns
+     - S_x. Its fall, 2 ns ahead of phi1, is the sampling instant
+   * - phi2
+     - 100 to 196 ns
+     - S_sh and the control registers (hold)
+
+Hold starts at the 50 % point of the rising edge of phi2. The output settles
+within 0.5 mV in less than 80 ns of hold (section 4), and the ADC samples it
+at 195 ns. phi1 and phi2 must never overlap, because S_in and S_sh would then
+short the two inputs of the selected channel together.
+
+The select, the trim code and the release of reset are registered on the
+rising edge of phi2. The testbenches change each of them at least 50 ns ahead
+of that edge. The routed logic is timed (``flow`` bench) with these inputs
+arriving up to 40 ns before the edge and held at least 20 ns after it, with a
+5 % derate, at the slow and fast corners of the cell library. The following
+table gives when each input takes effect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Input
+     - Effect after the phi2 edge that registers it
+   * - sel0 .. sel2
+     - The channel switches change during that hold, while S_in is open. The
+       new channel is tracked in the following track phase and its first held
+       sample is valid at 195 ns of the next period.
+   * - trim0 .. trim5
+     - The DAC currents change at the start of that hold, and the sample
+       held at its end carries the new code. The logic bench checks this
+       latency against the model. No transistor-level testbench changes the
+       code while the clocks run, so the settling of the DAC step inside
+       that hold was not simulated, and a host that needs certainty can
+       discard that one sample.
+   * - rst_n high
+     - The CMFB leaves its reset state and the select and trim code are
+       loaded at the same edge, so the first valid held sample follows as for
+       a change of select.
+
+6. Reset and power-up
+---------------------
+
+While rst_n is low, every channel is off, the trim code is 32 and the CMFB
+holds cmc at its bias and both outputs at vcm. The assertion is asynchronous.
+Reset is released by the first rising edge of phi2 after rst_n goes high, and
+the first held sample of the selected channel is valid 295 ns after that edge
+once the bias runs. Because the steered DAC has no zero code, code 32 leaves
+half a step (about 0.27 mV) of input-referred offset.
+
+At power-up the bias reference must start before any held sample is valid.
+The power-up testbench (``benches/powerup.sp``, run by ``make powerup``
+outside CI) ramps the supply from 0 in 1 us with vcm, every logic input and
+every phase following the ramp through their source impedances, runs the
+clocks from the start, releases rst_n 1 us after the ramp (at 2 us) and
+drives channel 0 with +300 mV at 0.9 V CM. A held sample counts as valid when
+its differential output is within 1 mV of the settled value and its output
+common mode within 15 mV of 0.9 V. The following table gives the time from the
+start of the supply ramp to the first valid sample after which every sample
+stays valid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First valid sample
+     - Settled output CM error
+     - Source
+   * - tt, 1.80 V, 27 C
+     - 7.6 us
+     - -0.56 mV
+     - core extracted
+   * - ss, 1.71 V, 0 C
+     - 10.0 us
+     - -4.11 mV
+     - core extracted
+   * - ff, 1.89 V, 100 C
+     - 6.6 us
+     - +7.03 mV
+     - core extracted
+
+The figures are those of ``make powerup`` at commit 66b27e4, recorded in
+``doc/powerup.rst``. They predate the resized track switches and the eight
+tail replicas of the bias, and were not run again. The bias start-up row
+(section 4) moved from 8.76 to 9.20 us at ss with the replicas, so the
+power-up time at ss is expected to move by about as much. The start-up of the bias reference sets the time at every
+corner, so a host must wait at least 10 us from the start of a 1 us supply
+ramp, the figure at ss with no margin added, before it uses a held sample.
+Only a release of rst_n at 2 us was simulated.
+
+7. Production trim
+------------------
+
+The offset is trimmed once on the tester with the chip running at 5 MS/s,
+and the chosen code is stored by the host and applied to trim0 .. trim5 in
+operation. Raising the code moves the output negative by about 1.1 mV
+(0.55 mV referred to the input) a step.
+``scripts/trim.tcl`` runs the same procedure on the whole-circuit netlist. The
+steps are as follows.
+
+1. Power up, run the clocks, select one channel and release reset with the
+   trim pins at code 32.
+2. Short that channel's inputs together at 0.9 V, each through its normal
+   source impedance.
+3. Read the held differential output at 195 ns of a period at least one
+   period after the select was registered, and halve it. This is the
+   untrimmed offset at code 32.
+4. Set code 63 if that offset is positive, or code 0 if it is negative, and
+   read the offset again in the same way, discarding the first sample after
+   the change.
+5. Divide the change of offset by the change of code to get the step, and
+   choose the code that cancels the offset at code 32, rounded to the nearest
+   integer and limited to 0 .. 63.
+6. Apply the chosen code and check the residual offset at input CMs of 0.3,
+   0.9 and 1.5 V. It must lie within +-1 mV.
+
+In the sign-off run the procedure was run at each corner, and the residual at
+the same corner was within +-0.31 mV in each of 10 mismatch samples (section
+4). The residual at another temperature than that of the trim was not
+simulated.
+
+8. Layout of the core
+---------------------
+
+The OTA and the CMFB are drawn by Magic Tcl scripts (``layout/ota.tcl`` and
+``layout/cmfb.tcl``) from the PDK's device generators. Both are DRC-clean and
+match their schematics in LVS. The following table gives their sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Block
+     - Size
+     - Arrangement
+   * - OTA
+     - 135.9 x 97.5 um
+     - Input pair of 2 x 12 fingers of 4/0.5 um in a common-centroid quad,
+       tail of 30 fingers below it, interdigitated PMOS and NMOS current
+       source rows with dummies at both ends
+   * - CMFB
+     - 81.5 x 26.3 um
+     - One row of 10 MIM units of 4.85 x 4.85 um at a 7.9 um pitch, p and n
+       units alternating, refresh units at the ends, switches in a row below
+
+The following pictures show the two layouts as built by ``make layout`` and
+drawn by ``make pictures``.
+
+.. image:: ota_layout.png
+
+.. image:: cmfb_layout.png
+
+The multiplexer, the sampler, the bias, the trim DAC, the clock driver and
+the control logic are not drawn yet.
+
+9. Behavioural model
+--------------------
+
+``model/rinth.sv`` is a real-number SystemVerilog model of the whole macro
+for Icarus Verilog (``iverilog -g2012``). It has the ports of the macro, with
+real inputs for the sixteen sources (each taken behind 1 kOhm) and real
+outputs, and reads its parameters from a text file that the ``model`` bench
+writes at each corner from block simulations (``scripts/model.tcl``). The
+following table lists what the model computes and where each parameter comes
+from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Part
+     - Equation
+     - Parameters
+   * - Track
+     - The source, the channel input, the mux node and the plate of each
+       side as a ladder with R(V) of the mux switch and of S_in, C(V) and
+       leakage at each node, integrated in fixed steps (1 ns in the
+       CI spectra, 0.5 ns in the long records) by second-order backward
+       differences
+     - AC and DC runs of the held path at 37 levels
+       (``benches/model_path.spice``), per side
+   * - Sampling
+     - The plate levels when phi1e falls, with the charge that S_x leaves
+       on the islands as a gain, and kT/C noise of kT / (Cs + Cf + Cp) per
+       side from a fixed seed
+     - Clocked sampler run at two DC levels
+       (``benches/model_sample.spice``)
+   * - Hold
+     - v_out (1 + (Cs + Cf + Cp) / (Cf A(v_out))) = (Cs / Cf) v_s, with the
+       offset and the trim term v_os - (code - 32) step added to v_s, then
+       slewing and settling with tau = (Cs + Cf + Cp) / (Cf 2 pi GBW)
+     - Capacitors, summing-node capacitance, the large-signal transfer of
+       the OTA in the hold loop, GBW, slew rate, offset and trim step from
+       the hold-state core (``scripts/model_hold.tcl``)
+
+The model's track HD3 is compared with the transistor ``track`` bench at the
+same corner, and its gain error with the transistor ``gain`` bench. Section 4
+gives both comparisons and the model's SFDR at each corner.
+
+The longer records of ``make sweep`` (a 4096-level ramp and a 16384-sample
+spectrum at each CM and corner) are in ``doc/sweep.rst``. Their worst
+linearity error is 0.0255 % of the span (ff, 1.5 V CM) and their worst SFDR
+64.9 dB (ss, 0.9 V CM).

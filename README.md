@@ -35,43 +35,49 @@ and `doc/cmfb_layout.png`), DRC-clean and LVS-matched, and every
 whole-circuit bench simulates their capacitance-only extraction. Every other
 block (mux switches, sampler, bias, trim DAC, clock driver, and the control
 logic as kit cells) is simulated from its schematic with estimated wire
-loads. The figures below are those of `build/signoff/rinth/spec/table.md`
-from `signoff run signoff/rinth.toml` in the clean-clone CI run of commit
-96bb7f6, which ended in SIGNOFF OPEN (SIGNOFF PASS for `signoff/ota.toml`
-and `signoff/cmfb.toml`). "Worst" is over the corners that the row names
-(tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that the row adds) and
-over its mismatch samples. None of the figures comes from the model, which
-is not built yet.
+loads. The SFDR comes from the real-number model (`model/rinth.sv`) with the
+block parameters of each corner. The figures below are those of
+`build/signoff/rinth/spec/table.md` from `signoff run signoff/rinth.toml` in
+the clean-clone CI run of commit e90447b, which ended in SIGNOFF PASS for
+`signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml`. "Worst" is
+over the corners that the row names (tt; ss at 1.71 V; ff at 1.89 V; with the
+temperatures that the row adds) and over its mismatch samples. The datasheet
+(`doc/datasheet.rst`) gives every figure at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.680 mV | tt | met |
-| function: the same at every corner | ≤ 16 mV | 0.933 mV | ss | met |
-| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.268 mV | tt, sample 10 | met |
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.659 mV | tt | met |
+| function: the same at every corner | ≤ 16 mV | 1.164 mV | ff | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.302 mV | ff, sample 9 | met |
 | gain_error (extracted OTA and CMFB) | ±0.5 % | −0.049 % | ss | met |
-| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.019 % | ff, 1.5 V CM | met |
-| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 56.1 ns | ss, 0 C | met |
+| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.027 % | ff, 1.5 V CM | met |
+| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 58.5 ns | ss, 0 C | met |
 | crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.4 dB | ff, 100 C | met |
-| power at 5 MS/s | ≤ 2 mW | 1.207 mW | tt | met |
+| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 64.87 dB | ss, 0.9 V CM | met |
+| power at 5 MS/s | ≤ 2 mW | 1.361 mW | tt | met |
 | noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 134.8 uV | ff, 100 C | met |
-| stability_dm, phase margin in hold | ≥ 60 deg | 78.4 deg | ff, 0 C | met |
-| stability_cm, phase margin in hold | ≥ 45 deg | 103.4 deg | tt, 0 C | met |
-| startup of the bias | ≤ 10 us | 8.76 us | ss, 0 C, 1 us ramp | met |
-| sfdr, model_gain (real-number model) | | | | not built yet |
-| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | not built yet |
-| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 7.34 mV | ss | met |
-| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 7.34 mV | ss | met |
-| hold_cm_mismatch (own): the same, 10 mismatch samples | ≤ 15 mV | 31.6 mV | tt, sample 7 | missed, pending |
-| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.103 % | ss, sample 2 | met |
+| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0095 % | ff | met |
+| stability_dm, phase margin in hold | ≥ 60 deg | 78.3 deg | ff, 0 C | met |
+| stability_cm, phase margin in hold | ≥ 45 deg | 99.6 deg | ff, 0 C | met |
+| startup of the bias | ≤ 10 us | 9.20 us | ss, 0 C, 1 us ramp | met |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 | RTL in Icarus | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
+| flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD, sky130hd | met |
+| slack_slow / slack_fast, 5 % derate | ≥ 0 ns | +1.821 / +0.507 ns | slow / fast library | met |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 7.68 mV | ff | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 10.88 mV | ff | met |
+| hold_cm_mismatch (own): the same, 10 mismatch samples | ≤ 15 mV | 9.17 mV | tt, sample 7 | met |
+| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.102 % | ss, sample 2 | met |
 | ota_gbw (own) | ≥ 80 MHz | 82.9 MHz | ss, 100 C | met |
 | ota_margin (own) | ≥ 65 deg | 79.8 deg | ss, 100 C | met |
-| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 190.5 Ohm | ss, 0 C | met |
+| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 183.0 Ohm | ss, 0 C | met |
 | reset_switch_resistance (own), S_x and S_o at 0.9 V | ≤ 200 Ohm | 150.1 Ohm | ss, 0 C | met |
-| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 17.1 Ohm | ss, 0 C | met |
-| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −117.8 dB | ff, 100 C | met |
-| trim_step (own) | 0.5115 to 0.5885 mV | 0.572 mV | ff, 100 C | met |
+| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 19.5 Ohm | ss, 0 C | met |
+| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −120.5 dB | ff, 100 C | met |
+| trim_step (own) | 0.5115 to 0.5885 mV | 0.538 to 0.572 mV | ss 0 C / ff 100 C | met |
 | trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
-| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −105.3 / −66.4 dB | ss 0.9 V / ff 0.3 V CM | met |
+| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −106.8 / −65.6 dB | ss 0.9 V / ff 0.3 V CM | met |
+| model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 2.20 dB | ff | met |
 
 The drawn blocks have one row each on the extracted block alone, in the
 same run.
@@ -79,16 +85,20 @@ same run.
 | Configuration, row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 84.1 MHz | ss, 100 C | met |
-| `cmfb.toml`, cm_error: sensed CM error at the end of phi1 | ±2 mV | −1.87 mV | tt, 0 C | met |
+| `cmfb.toml`, cm_error: sensed CM error at the end of phi1 | ±2 mV | −1.85 mV | tt, 0 C | met |
 
-The OTA measures 135.9 x 97.5 um and the CMFB 81.5 x 26.3 um. The planted
-layout fault (`tests/faults/phi2_by_cmc.patch`, a phi2 wire beside cmc) is
-caught by the CMFB row, and the circuit fault (`tests/faults/cf_oversize.patch`)
-by the gain row.
+The OTA measures 135.9 x 97.5 um and the CMFB 81.5 x 26.3 um. Four planted
+faults are caught in the same run: a feedback capacitor drawn too large
+(`tests/faults/cf_oversize.patch`) by the gain row, S_in drawn narrow on one
+side only (`tests/faults/s_in_narrow_p.patch`) by the model's SFDR row, the
+channel decode off by one (`tests/faults/decode_off_by_one.patch`) by the
+logic bench, and a phi2 wire drawn beside cmc (`tests/faults/phi2_by_cmc.patch`)
+by the CMFB row.
 
-What is not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints. The crossed corners, run outside CI, are
-in `doc/crossings.rst`.
+`signoff/pending` lists what is not met or not built yet, with its reason,
+and CI prints it. The crossed corners, the power-up from a supply ramp and
+the long model records, all run outside CI, are in `doc/crossings.rst`,
+`doc/powerup.rst` and `doc/sweep.rst`.
 
 ## 3. Use
 
@@ -97,7 +107,7 @@ Two commands do the whole set-up on a fresh machine with the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make` | builds the control logic from source and runs the whole-circuit function bench at the typical corner, printing the held output of every channel |
-| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist, production trim with known offsets of ±12 mV) |
+| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist, production trim with known offsets of ±12 mV, the model and its parameter extraction, the logic bench and reset test, the flow's report readers, the plot readers) |
 
 Other targets are listed in the following table.
 
@@ -105,8 +115,13 @@ Other targets are listed in the following table.
 |---|---|
 | `make layout` | runs `layout/ota.tcl` and `layout/cmfb.tcl` in batch Magic and writes `build/gds/ota.gds` and `build/gds/cmfb.gds` |
 | `make pictures` | draws `doc/ota_layout.png` and `doc/cmfb_layout.png` from the built GDS with KLayout (`PYTHON_EXE` must have the klayout module) |
+| `make logic` | runs the control logic around the model and the reset test in Icarus (`build/logic/`) |
+| `make flow` | runs the stock OpenROAD flow on the control logic and times it at the slow and fast corners (`build/flow/`) |
 | `make signoff` | runs `signoff run` on `signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml` |
+| `make sweep` | runs the model bench at tt, ss and ff and, from each corner's parameters, the model's full linearity (4096-level ramp) and 16384-sample spectrum at the three input CMs, outside CI (results in `doc/sweep.rst`) |
 | `make crossings` | runs each block's shortest bench at the crossed corners of `crossings/crossings.toml`, outside CI (results in `doc/crossings.rst`) |
+| `make powerup` | runs the whole circuit from a 1 us supply ramp at tt, ss and ff with `records/powerup.toml`, outside CI (results in `doc/powerup.rst`) |
+| `make plots` | draws the datasheet plots in `doc/` with `scripts/plots.tcl` from the linearity and settling runs at tt and the model's spectra (`RUN_NAME`, `LINEARITY_RUNS`, `SETTLING_RUN` and `MODEL_RUN` name another run) |
 
 `.ci/run` does what CI does: it installs what is missing, builds the logic
 and the layouts, runs `make test`, runs `signoff run` on every configuration
@@ -121,8 +136,9 @@ means that every failing item stands in `signoff/pending`, with its reason.
 
 It also needs ngspice 45, Magic 8.3 and Netgen (layout, extraction and LVS
 inside `signoff`), KLayout (DRC inside `signoff`, and the layout pictures),
-Yosys with `read_slang`, `tclsh` 8.6, GNU make and `patch`, and the sky130A
-PDK under `$PDK_ROOT`.
+Yosys with `read_slang`, Icarus Verilog, OpenROAD and OpenSTA with the
+OpenROAD flow scripts under `$FLOW_HOME`, `tclsh` 8.6, GNU make and `patch`,
+and the sky130A PDK under `$PDK_ROOT`.
 
 ## 5. Files
 
@@ -133,9 +149,12 @@ The following table lists the parts of the repository.
 | `circuits/` | one subcircuit a block, and the top netlist |
 | `layout/` | Magic Tcl scripts of the drawn OTA and CMFB |
 | `rtl/` | control logic |
-| `benches/` | ngspice testbenches, one a figure, and the shared harness |
-| `scripts/` | Tcl: synthesis, the production trim procedure, measurements, the FFT; the layout picture script (Python, for KLayout) |
+| `model/` | real-number SystemVerilog model (`rinth.sv`) and its record bench (`bench.sv`) |
+| `benches/` | ngspice testbenches, one a figure, and the shared harness; the SystemVerilog logic bench and reset test |
+| `flow/` | OpenROAD flow settings and constraints of the control logic |
+| `scripts/` | Tcl: synthesis, the production trim procedure, measurements, the FFT, the model's parameter extraction and bench, the logic and flow benches, the plots; the layout picture script (Python, for KLayout) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | configuration of the crossed-corner runs, outside CI |
-| `tests/` | tests of the measurement code and the trim procedure; planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, crossed corners, CPU times, layout pictures |
+| `records/` | configuration of the power-up run, outside CI |
+| `tests/` | tests of the measurement code, the model, the logic bench, the flow readers and the trim procedure; planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design notes, crossed corners, power-up, long model records, CPU times, layout pictures and plots |
