@@ -25,7 +25,9 @@ rin_n1 idle_src in_n1 1k
 * Slope against 2
 * ----------------------------------------------------------------------------
 .control
-tran 0.2n 600n
+* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
+* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+tran 0.2n 600n 0 1n
 let vout = v(out_p) - v(out_n)
 meas tran held_low  find vout at=395n
 meas tran held_high find vout at=595n

@@ -38,39 +38,58 @@ puts $handle ".end"
 close $handle
 
 # ----------------------------------------------------------------------------
-# Held offset at one code and common mode
+# Held offsets at one code
 # ----------------------------------------------------------------------------
 # Every step stays in one session, so that it sees the same mismatch draw.
-# The first held sample after reset is at 395 ns. Its output divided by the
-# gain of 2 is the input-referred offset.
+# The stimulus steps the shorted input from vcm_a to vcm_b at 397 ns and to
+# vcm_c at 597 ns, just after the holds that end at 396 and 596 ns, so one
+# run holds one sample at each of up to three common modes: the first held
+# sample after reset at 395 ns, then 595 and 795 ns. Each held output divided
+# by the gain of 2 is the input-referred offset. The time step is capped at
+# 1 ns (doc/cpu_time.rst).
 set session [spice_pipe::open_session $deck [file join $env(SIGNOFF_DIR) trim.log]]
 
-proc offset_mv {session code common_mode} {
+proc offsets_mv {session code common_modes} {
+    if {[llength $common_modes] < 1 || [llength $common_modes] > 3} {
+        error "trim: one to three common modes a run, not [llength $common_modes]"
+    }
     spice_pipe::command $session "alterparam code = $code"
-    spice_pipe::command $session "alterparam vcmin = $common_mode"
+    set padded $common_modes
+    while {[llength $padded] < 3} {
+        lappend padded [lindex $padded end]
+    }
+    foreach name {vcm_a vcm_b vcm_c} common_mode $padded {
+        spice_pipe::command $session "alterparam $name = $common_mode"
+    }
     spice_pipe::command $session "reset"
-    spice_pipe::command $session "tran 0.2n 400n"
+    set stop [expr {200 * [llength $common_modes] + 200}]
+    spice_pipe::command $session "tran 0.2n ${stop}n 0 1n"
     spice_pipe::command $session "let vout = v(out_p) - v(out_n)"
-    set reply [spice_pipe::command $session "meas tran held find vout at=395n"]
-    set held [spice_pipe::value $reply held]
-    return [expr {1000.0 * $held / 2.0}]
+    set offsets {}
+    set index 0
+    foreach common_mode $common_modes {
+        set at [expr {395 + 200 * $index}]
+        set reply [spice_pipe::command $session "meas tran held$index find vout at=${at}n"]
+        lappend offsets [expr {1000.0 * [spice_pipe::value $reply held$index] / 2.0}]
+        incr index
+    }
+    return $offsets
 }
 
 # ----------------------------------------------------------------------------
 # Production procedure
 # ----------------------------------------------------------------------------
 set middle 32
-set offset_middle [offset_mv $session $middle 0.9]
+set offset_middle [lindex [offsets_mv $session $middle 0.9] 0]
 set end [expr {$offset_middle > 0 ? 63 : 0}]
-set offset_end [offset_mv $session $end 0.9]
+set offset_end [lindex [offsets_mv $session $end 0.9] 0]
 set code [measure::trim_code $middle $offset_middle $end $offset_end]
 set step [expr {abs($offset_end - $offset_middle) / abs($end - $middle)}]
 
-set offsets {}
-foreach common_mode {0.3 0.9 1.5} {
-    set offset [offset_mv $session $code $common_mode]
+set common_modes {0.3 0.9 1.5}
+set offsets [offsets_mv $session $code $common_modes]
+foreach common_mode $common_modes offset $offsets {
     puts [format "trimmed offset at %.1f V: %.4f mV" $common_mode $offset]
-    lappend offsets $offset
 }
 spice_pipe::close_session $session
 
