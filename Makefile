@@ -131,7 +131,7 @@ sweep: control layout
 # doc/powerup.rst from build/powerup/run.log.
 powerup: control layout
 	mkdir -p build/powerup
-	$(SIGNOFF) sim records/powerup.toml -j 2 --out build/powerup/signoff powerup \
+	$(SIGNOFF) sim records/powerup.toml -j 3 --out build/powerup/signoff powerup \
 	    >build/powerup/run.log 2>&1; \
 	    status=$$?; cat build/powerup/run.log; exit $$status
 

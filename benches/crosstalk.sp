@@ -28,8 +28,7 @@ rin_n1 src_n1 in_n1 1k
 * Held samples in phase and in quadrature
 * ----------------------------------------------------------------------------
 .control
-* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
-* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+* Steps capped at 1 ns; doc/cpu_time.rst compares the figures with a 0.2 ns cap.
 tran 0.2n 1.8u 0 1n
 let vout = v(out_p) - v(out_n)
 let k = 0
@@ -43,8 +42,7 @@ dowhile k < 8
 end
 alterparam phase = -84.6
 reset
-* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
-* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+* Steps capped at 1 ns; doc/cpu_time.rst compares the figures with a 0.2 ns cap.
 tran 0.2n 1.8u 0 1n
 let vout = v(out_p) - v(out_n)
 let k = 0

@@ -72,8 +72,7 @@ rtrim5 trim_hi trim5 {rdrive}
 * Held outputs at 195 ns of each period
 * ----------------------------------------------------------------------------
 .control
-* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
-* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+* Steps capped at 1 ns; doc/cpu_time.rst compares the figures with a 0.2 ns cap.
 tran 0.2n 1.8u 0 1n
 let vout = v(out_p) - v(out_n)
 let vcom_wave = v(out_p) + v(out_n) - 2*v(vcm)

@@ -25,8 +25,7 @@ rin_n1 idle_src in_n1 1k
 * Slope against 2
 * ----------------------------------------------------------------------------
 .control
-* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
-* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+* Steps capped at 1 ns; doc/cpu_time.rst compares the figures with a 0.2 ns cap.
 tran 0.2n 600n 0 1n
 let vout = v(out_p) - v(out_n)
 meas tran held_low  find vout at=395n

@@ -64,8 +64,7 @@ rin_n1 idle_src in_n1 1k
 * Held levels for the end-point fit
 * ----------------------------------------------------------------------------
 .control
-* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
-* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+* Steps capped at 1 ns; doc/cpu_time.rst compares the figures with a 0.2 ns cap.
 tran 0.2n 3.6u 0 1n
 let vout = v(out_p) - v(out_n)
 compose order values 0 7 14 4 11 1 8 15 5 12 2 9 16 6 13 3 10

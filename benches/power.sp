@@ -24,8 +24,7 @@ rin_n1 idle_src in_n1 1k
 * Average over ten periods after start-up
 * ----------------------------------------------------------------------------
 .control
-* Steps capped at 1 ns: at tt the held values moved by under 10 uV, and the
-* output common mode by under 40 uV, against a 0.2 ns cap (doc/cpu_time.rst)
+* Steps capped at 1 ns; doc/cpu_time.rst compares the figures with a 0.2 ns cap.
 tran 0.2n 2.4u 0 1n
 meas tran supply_current avg i(vsupply) from=400n to=2400n
 let total_mw = -1000*supply_current*v(vdd)[0]

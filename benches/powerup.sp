@@ -103,7 +103,8 @@ cadc_n out_n 0 {cadc}
 * ----------------------------------------------------------------------------
 .control
 let tstop = 200e-9*count
-tran 0.2n $&tstop
+* steps capped at 1 ns, as in the sign-off decks (doc/cpu_time.rst)
+tran 0.2n $&tstop 0 1n
 let vout = v(out_p) - v(out_n)
 let vcom_wave = (v(out_p) + v(out_n))/2 - vcm_level
 let held   = vector(count)

@@ -74,3 +74,101 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 2001 s
      - 141 s
      - 2144 s
+   * - README and CPU-time notes only (ea9d5eb), clean-clone CI, SIGNOFF PASS on all three, same figures; misses the 30-minute aim
+     - 2106 s
+     - 106 s
+     - 2216 s
+   * - The same benches (1becd7e), ``signoff run signoff/rinth.toml`` alone, with other simulations on the machine for about a tenth of the time
+     - 2056 s
+     - 136 s
+     - not run
+   * - Steps capped at 1 ns, trim check in one run (0a4762d), clean-clone CI, SIGNOFF PASS on all three
+     - 1164 s
+     - 64 s
+     - 1230 s
+
+3. Where the time goes
+----------------------
+
+In the run of 1becd7e above, the runs of each bench added up to 16375 s of
+wall time on 8 cores (each run's time from the creation of its folder to its
+last write), which is 8 times the 2056 s of the spec check: the run is bound
+by the sum of its simulations, not by one long run. The trim search took
+4844 s (30 runs), linearity 2761 s (9), the 10 mismatch samples of the
+function bench 2468 s, the 30 mismatch samples of the gain bench 1896 s,
+crosstalk 1081 s (3), settling 777 s (6) and the nominal function runs 729 s
+(3); everything else took under 500 s a bench. In a function run by hand
+(ngspice's ``rusage all``), reading the netlist and the models took about
+7 s, and of the transient about three quarters went to evaluating the
+transistor models and about a tenth to factorising the matrix.
+
+4. Step cap and trim check
+--------------------------
+
+With ``tran 0.2n`` and no maximum step, ngspice caps every step at 0.2 ns, so
+a 1.8 us run takes at least 9000 steps even where nothing moves. The
+function, gain, linearity, crosstalk and power decks now cap the step at
+1 ns (``tran 0.2n STOP 0 1n``), and the time-step control of ngspice, with
+``reltol=1e-4``, still shortens the steps at every clock edge. The trim check
+now holds its three common modes in one 800 ns run, the shorted input
+stepping from 0.3 V to 0.9 V and 1.5 V just after the holds that end at 396
+and 596 ns, in place of three 400 ns runs from reset; its two search runs
+are unchanged. The settling deck keeps its 0.5 ns cap, which sets the
+resolution of its band search, and the track deck its 0.2 ns cap.
+
+The following table compares the figures at tt of ``signoff sim
+signoff/rinth.toml BENCH --corner tt`` with the 1 ns cap (extracted OTA and
+CMFB, every other block from its schematic) against the same runs of the
+sign-off run of 1becd7e with the 0.2 ns cap. The trim rows are mismatch
+samples 1 and 2 (``--samples 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - 0.2 ns cap
+     - 1 ns cap
+   * - function error_mv
+     - 0.6586
+     - 0.6511
+   * - function cm_error_mv
+     - 1.4481
+     - 1.4177
+   * - function cm_worst_mv
+     - 2.0331
+     - 2.0307
+   * - gain error_pct
+     - -0.014429
+     - -0.014414
+   * - linearity error_pct at 0.3, 0.9 and 1.5 V CM
+     - 0.00244, 0.00469, 0.00281
+     - 0.00275, 0.00491, 0.00294
+   * - crosstalk level_db (100 C)
+     - -88.43
+     - -88.43
+   * - power total_mw
+     - 1.36131
+     - 1.36133
+   * - trim offset_mv, samples 1 and 2
+     - -0.2383, -0.1811
+     - -0.2383, -0.1814
+   * - trim untrimmed_mv and code, samples 1 and 2
+     - -2.9000 (27), -0.1790 (32)
+     - -2.8999 (27), -0.1788 (32)
+
+At tt the held differential values moved by under 10 uV and the output
+common mode by under 40 uV.
+
+In the clean-clone CI run of 0a4762d the runs of the spec check added up to
+9253 s on 8 cores, against 16375 s before: trim 2357 s (was 4844 s),
+linearity 1459 s (2761 s), the function samples 1023 s (2468 s), the gain
+samples 998 s (1896 s), crosstalk 490 s (1081 s) and power 130 s (271 s).
+Settling, whose deck was not changed, took 730 s (777 s). Compared value by
+value with the run of 1becd7e (``spec/values.csv`` of both), over every
+corner, temperature, CM and sample, the largest changes were 7.5 uV in the
+held error (function, tt), 1.4 uV in the trimmed offset (ff, sample 3),
+0.0008 % in gain error (ff) and 0.0014 % in a mismatch sample (ff, sample 2),
+0.0008 % in model_gain (ff), 0.0006 % of the span in linearity (ff, 0.3 V CM),
+and 49 uV in the output common mode (hold_cm_mismatch, tt, sample 3). These are
+against limits of 16 mV, 1 mV, 0.5 %, 0.05 %, 0.05 % and 15 mV. The rows
+not named here gave the same values to the digits printed.

@@ -154,7 +154,7 @@ host.
 The following table gives every figure of the sign-off run at the three
 corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
 ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
-clean-clone CI run of commit e90447b, which ran ``signoff run`` on
+clean-clone CI run of commit 0a4762d, which ran ``signoff run`` on
 ``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
 ended in SIGNOFF PASS on all three. Where a row adds temperatures, CMs or
 mismatch samples, the worst of them is given, with the case in parentheses.
@@ -177,9 +177,9 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - Source
    * - Held error against 2 x input, 8 channels (mV)
      - 16 max
-     - 0.659
-     - 0.940
-     - 1.164
+     - 0.651
+     - 0.933
+     - 1.159
      - core extracted
    * - Offset after trim, CMs 0.3, 0.9 and 1.5 V, 10 mismatch samples (mV)
      - -1 to +1
@@ -191,19 +191,19 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - -0.5 to +0.5
      - -0.014
      - -0.049
-     - -0.013
+     - -0.012
      - core extracted
    * - Gain error, 10 mismatch samples (%)
      - -0.5 to +0.5
      - -0.067 (sample 2)
-     - -0.102 (sample 2)
-     - -0.064 (sample 2)
+     - -0.101 (sample 2)
+     - -0.062 (sample 2)
      - core extracted
    * - Static linearity, end-point line, 17 levels, share of 1.6 V (%)
      - 0.05 max
-     - 0.0047 (0.9 V CM)
-     - 0.0042 (1.5 V CM)
-     - 0.0271 (1.5 V CM)
+     - 0.0049 (0.9 V CM)
+     - 0.0042 (0.3 V CM)
+     - 0.0272 (1.5 V CM)
      - core extracted
    * - Settling of a full-scale step to 0.5 mV, from the start of hold (ns)
      - 80 max
@@ -226,8 +226,8 @@ control logic as kit cells) from its schematic with estimated wire loads.
    * - Model gain error against the transistors (%)
      - 0.05 max
      - 0.0048
-     - 0.0075
-     - 0.0095
+     - 0.0071
+     - 0.0103
      - model against core extracted
    * - Supply power at 5 MS/s, full-scale input (mW)
      - 2 max
@@ -261,19 +261,19 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - bias schematic, OTA and CMFB extracted
    * - Output CM error of the first sample after reset (mV)
      - 10 max
-     - 1.45
-     - 6.12
+     - 1.42
+     - 6.13
      - 7.68
      - core extracted
    * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
      - 15 max
      - 2.03
-     - 6.12
-     - 10.88
+     - 6.13
+     - 10.89
      - core extracted
    * - The same, 10 mismatch samples (mV)
      - 15 max
-     - 9.17 (sample 7)
+     - 9.19 (sample 7)
      - not run
      - not run
      - core extracted

@@ -414,3 +414,22 @@ was silently left out by ``.gitignore`` and is now a ``.txt`` file. The
 power-up bench first ran for 3.2 us and ended with the bias still off, so
 it now runs for 24 us. ImageMagick refused the clip path of the plots while
 its name was in single quotes, and takes it in double quotes.
+
+22. Output common mode under mismatch at every corner
+-----------------------------------------------------
+
+Once the whole-circuit decks capped their steps at 1 ns (``doc/cpu_time.rst``),
+ten mismatch samples of the function bench cost about two minutes of the CI
+run a corner, so ``hold_cm_mismatch`` now runs at ss and ff as well as tt.
+With eight copies of the vbtail replica (note 20) the 10 samples read 3.1 to
+15.4 mV at ss and 5.2 to 11.2 mV at ff, and ss sample 7 missed the 15 mV row
+(15.35 mV; ``signoff sim signoff/rinth.toml function --corner ss,ff
+--samples 10``, schematic bias with the extracted OTA and CMFB). The vbtail
+replica is now sixteen copies of its branch, which halves the variance that
+its PMOS sources add. The same run with sixteen copies read 2.3 to 7.7 mV at
+tt, 3.9 to 13.3 mV at ss and 5.6 to 12.2 mV at ff. Adding instances changes
+the draw of every sample, so the samples are not the same draws as before;
+the row judges all ten at each corner. The copies cost another 80 uA (about
+0.14 mW), and the 8 extra PMOS gates on vbp and vbpc slow the bias start-up
+at ss and 0 C from 9.20 to 9.59 us against the 10 us row (``signoff sim
+signoff/rinth.toml startup --corner ss``).
