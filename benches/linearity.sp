@@ -2,6 +2,9 @@
 * linearity.sp    17 held levels, scrambled order, at one CM
 * ============================================================================
 .param vdd = 1.8
+* KLU solves this circuit's transients in about 30 % less time than Sparse
+* 1.3, with the same figures to a few uV (doc/cpu_time.rst)
+.option klu
 .param vicm = 0.9
 .include ../circuits/leaves.spice
 .include ../circuits/rinth.spice

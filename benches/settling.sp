@@ -2,6 +2,9 @@
 * settling.sp    full-scale steps into 2 us holds
 * ============================================================================
 .param vdd = 1.8
+* KLU solves this circuit's transients in about 30 % less time than Sparse
+* 1.3, with the same figures to a few uV (doc/cpu_time.rst)
+.option klu
 .include ../circuits/leaves.spice
 .include ../circuits/rinth.spice
 .include harness.spice

@@ -172,3 +172,38 @@ held error (function, tt), 1.4 uV in the trimmed offset (ff, sample 3),
 and 49 uV in the output common mode (hold_cm_mismatch, tt, sample 3). These are
 against limits of 16 mV, 1 mV, 0.5 %, 0.05 %, 0.05 % and 15 mV. The rows
 not named here gave the same values to the digits printed.
+
+5. Solver
+---------
+
+ngspice 45 uses Sparse 1.3 unless told otherwise. The whole-circuit
+transient decks (function, gain, linearity, settling, crosstalk, power) and
+the trim search's deck now set ``.option klu``. The noise and stability
+benches keep the default, because KLU breaks ``.noise``. The following table
+gives the function bench at each corner (``signoff sim signoff/rinth.toml
+function --corner tt,ss,ff --samples 0 -j 3``, circuits of 0e3302f, both
+solvers' runs at once on the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sparse: wall time, error_mv, cm_worst_mv
+     - KLU: wall time, error_mv, cm_worst_mv
+   * - tt
+     - 84 s, 0.6495, 2.0389
+     - 57 s, 0.6495, 2.0413
+   * - ss
+     - 84 s, 0.9306, 5.2453
+     - 60 s, 0.9298, 5.2449
+   * - ff
+     - 73 s, 1.1597, 10.862
+     - 51 s, 1.1600, 10.865
+
+With KLU at tt (``signoff sim`` of gain, linearity, settling, crosstalk,
+power and trim with 2 samples), the gain error read -0.013993 % against
+-0.014129 % with Sparse in the clean-clone CI run of 0e3302f, linearity
+0.0024805, 0.0048594 and 0.0029531 % against 0.0024805, 0.0048125 and
+0.0029531 %, settling 49.54 and 41.41 ns, crosstalk -88.42 dB against
+-88.43 dB, power 1.5141 mW, and the trimmed offsets of samples 1 and 2
+-0.2615 and +0.2547 mV, the same as with Sparse.

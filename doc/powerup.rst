@@ -27,8 +27,10 @@ ramp to the first valid sample after which every sample stays valid.
 ----------
 
 The following table gives the figures of ``make powerup`` (``signoff sim
-records/powerup.toml -j 2 powerup``) at commit 66b27e4, whose circuits are
-those of 96bb7f6. The time at which the differential output alone first lies
+records/powerup.toml -j 3 powerup``) on the circuits and bench of commit
+0e3302f: the resized track switches (note 18 of the design notes), sixteen
+tail replicas in the bias (note 22), and the step capped at 1 ns as in the
+sign-off decks. The time at which the differential output alone first lies
 within 1 mV is given beside it, because the output common mode settles last
 at ff.
 
@@ -40,38 +42,44 @@ at ff.
      - Difference within 1 mV
      - Settled output
      - Settled CM error
-     - CPU time
+     - Wall time
    * - tt, 1.80 V, 27 C
-     - 7.595 us
-     - 6.995 us
-     - 599.44 mV
-     - -0.56 mV
-     - 23.7 min
+     - 7.195 us
+     - 6.795 us
+     - 599.47 mV
+     - +2.49 mV
+     - 30.2 min
    * - ss, 1.71 V, 0 C
      - 9.995 us
-     - 9.595 us
+     - 9.795 us
      - 599.20 mV
-     - -4.11 mV
-     - 23.8 min
+     - -1.82 mV
+     - 30.0 min
    * - ff, 1.89 V, 100 C
-     - 6.595 us
+     - 7.995 us
      - 5.195 us
-     - 599.53 mV
-     - +7.03 mV
-     - 23.5 min
+     - 599.51 mV
+     - +11.42 mV
+     - 29.4 min
 
 The bias reference sets the time at every corner. Until it runs, the held
-difference sits near -60 mV against the 600 mV expected. The
-difference is within 1 mV one period after the tail bias (vbtail) passes
-0.58 V. The output common mode, which swings by up to 580 mV while the bias
-starts, returns inside 15 mV three periods later at tt, two at ss and seven
-at ff. There the settled common mode already sits 7 mV from 0.9 V and the
-rest of the error decays by only about a quarter each period. The
-``startup`` row of the sign-off run puts the reference within 5 % of its
-final current 8.76 us after the end of the ramp at ss and 0 C, 9.76 us from
-its start, just ahead of the 9.995 us here. Each run took about 59 s of CPU for each simulated
-microsecond, with two runs at once on the machine.
+difference sits near -60 mV against the 600 mV expected, and it stays
+within 1 mV from the sample at which the tail bias (vbtail) passes about
+0.61 V at tt, 0.65 V at ss and 0.61 V at ff. The output common mode, which
+swings by up to 870 mV while the bias starts, comes inside 15 mV two periods
+later at tt and one at ss. At ff it is inside 15 mV at 5.195 and 5.395 us,
+rises to 29 mV above vcm by 6.0 us, and decays towards its settled 11.4 mV
+slowly enough that it is back inside 15 mV only at 7.995 us, 14 periods
+after the difference. The
+``startup`` row puts the reference within 5 % of its final current 9.59 us
+after the end of the ramp at ss and 0 C (``signoff sim`` of the same
+circuits); the first valid sample at 9.995 us from the start of the ramp
+comes from the reference being close enough before it reaches 5 %.
 
-These figures predate the resized track switches (note 18 of the design
-notes) and the eight tail replicas of the bias (note 20), and the bench was
-not run again after them.
+The three corners ran at once, beside a clean-clone CI run, so the wall
+times are those of a loaded machine.
+
+An earlier run, at commit 66b27e4 with the circuits of 96bb7f6 (before the
+resized track switches and the bias replicas) and a 0.2 ns step cap, gave
+7.595, 9.995 and 6.595 us, with settled CM errors of -0.56, -4.11 and
++7.03 mV.

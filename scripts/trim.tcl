@@ -28,6 +28,8 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $stimulus] {
 set deck [file join $env(SIGNOFF_DIR) trim.sp]
 set handle [open $deck w]
 puts $handle "* trim search on the whole circuit"
+# KLU, as in the whole-circuit decks (doc/cpu_time.rst)
+puts $handle ".option klu"
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
         [file join $root circuits rinth.spice] [file join $root benches harness.spice] \
         [file join $root benches clocks.spice] [file join $root benches static.spice] $stimulus] {
