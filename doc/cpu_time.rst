@@ -86,6 +86,14 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1164 s
      - 64 s
      - 1230 s
+   * - hold_cm_mismatch at every corner (30 samples in place of 10), sixteen tail replicas (0e3302f), clean-clone CI beside the three power-up runs, SIGNOFF PASS on all three
+     - 1896 s
+     - 67 s
+     - 1966 s
+   * - KLU in the whole-circuit transient decks and the trim search (60a0995), clean-clone CI, SIGNOFF PASS on all three
+     - 1075 s
+     - 59 s
+     - 1137 s
 
 3. Where the time goes
 ----------------------
@@ -207,3 +215,8 @@ power and trim with 2 samples), the gain error read -0.013993 % against
 0.0029531 %, settling 49.54 and 41.41 ns, crosstalk -88.42 dB against
 -88.43 dB, power 1.5141 mW, and the trimmed offsets of samples 1 and 2
 -0.2615 and +0.2547 mV, the same as with Sparse.
+
+In the clean-clone CI run of 60a0995, with KLU and 30 function samples in
+place of 10, the runs of the spec check added up to 8537 s: trim 2199 s,
+the 30 function samples 1871 s, linearity 917 s, settling 684 s, the gain
+samples 599 s, the nominal function runs 489 s and crosstalk 402 s.

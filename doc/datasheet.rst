@@ -154,7 +154,7 @@ host.
 The following table gives every figure of the sign-off run at the three
 corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
 ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
-clean-clone CI run of commit 0a4762d, which ran ``signoff run`` on
+clean-clone CI run of commit 60a0995, which ran ``signoff run`` on
 ``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
 ended in SIGNOFF PASS on all three. Where a row adds temperatures, CMs or
 mismatch samples, the worst of them is given, with the case in parentheses.
@@ -177,21 +177,21 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - Source
    * - Held error against 2 x input, 8 channels (mV)
      - 16 max
-     - 0.651
-     - 0.933
-     - 1.159
+     - 0.650
+     - 0.930
+     - 1.160
      - core extracted
    * - Offset after trim, CMs 0.3, 0.9 and 1.5 V, 10 mismatch samples (mV)
      - -1 to +1
-     - +0.298 (sample 6)
-     - +0.278 (sample 6)
-     - +0.302 (sample 9)
+     - -0.262 (sample 1)
+     - +0.287 (sample 10)
+     - -0.257 (sample 9)
      - core extracted
    * - Gain error against 2, before trim (%)
      - -0.5 to +0.5
      - -0.014
      - -0.049
-     - -0.012
+     - -0.013
      - core extracted
    * - Gain error, 10 mismatch samples (%)
      - -0.5 to +0.5
@@ -202,14 +202,14 @@ control logic as kit cells) from its schematic with estimated wire loads.
    * - Static linearity, end-point line, 17 levels, share of 1.6 V (%)
      - 0.05 max
      - 0.0049 (0.9 V CM)
-     - 0.0042 (0.3 V CM)
-     - 0.0272 (1.5 V CM)
+     - 0.0039 (1.5 V CM)
+     - 0.0266 (1.5 V CM)
      - core extracted
    * - Settling of a full-scale step to 0.5 mV, from the start of hold (ns)
      - 80 max
-     - 49.1 (0 C)
-     - 58.5 (0 C)
-     - 39.1 (0 C)
+     - 49.5 (0 C)
+     - 59.2 (0 C)
+     - 39.4 (0 C)
      - core extracted
    * - Crosstalk from an off channel, 2.5 MHz full scale, 100 C (dB)
      - -60 max
@@ -225,13 +225,13 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - model
    * - Model gain error against the transistors (%)
      - 0.05 max
-     - 0.0048
-     - 0.0071
-     - 0.0103
+     - 0.0053
+     - 0.0072
+     - 0.0096
      - model against core extracted
    * - Supply power at 5 MS/s, full-scale input (mW)
      - 2 max
-     - 1.361
+     - 1.514
      - not run
      - not run
      - core extracted
@@ -249,33 +249,33 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - core extracted
    * - Phase margin of the common-mode loop in hold (deg)
      - 45 min
-     - 99.7 (0 C)
-     - 100.3 (0 C)
-     - 99.6 (0 C)
+     - 96.3 (0 C)
+     - 96.7 (0 C)
+     - 96.2 (0 C)
      - core extracted
    * - Bias start-up to 5 % of final current, 1 us supply ramp (us)
      - 10 max
-     - 6.98 (0 C)
-     - 9.20 (0 C)
-     - 5.45 (0 C)
+     - 7.26 (0 C)
+     - 9.59 (0 C)
+     - 5.67 (0 C)
      - bias schematic, OTA and CMFB extracted
    * - Output CM error of the first sample after reset (mV)
      - 10 max
-     - 1.42
-     - 6.13
-     - 7.68
+     - 0.92
+     - 5.24
+     - 7.99
      - core extracted
    * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
      - 15 max
-     - 2.03
-     - 6.13
-     - 10.89
+     - 2.04
+     - 5.24
+     - 10.87
      - core extracted
    * - The same, 10 mismatch samples (mV)
      - 15 max
-     - 9.19 (sample 7)
-     - not run
-     - not run
+     - 7.67 (sample 3)
+     - 13.32 (sample 3)
+     - 12.18 (sample 8)
      - core extracted
    * - Trim step, input-referred (mV)
      - 0.5115 to 0.5885
@@ -475,25 +475,25 @@ stays valid.
      - Settled output CM error
      - Source
    * - tt, 1.80 V, 27 C
-     - 7.6 us
-     - -0.56 mV
+     - 7.2 us
+     - +2.49 mV
      - core extracted
    * - ss, 1.71 V, 0 C
      - 10.0 us
-     - -4.11 mV
+     - -1.82 mV
      - core extracted
    * - ff, 1.89 V, 100 C
-     - 6.6 us
-     - +7.03 mV
+     - 8.0 us
+     - +11.42 mV
      - core extracted
 
-The figures are those of ``make powerup`` at commit 66b27e4, recorded in
-``doc/powerup.rst``. They predate the resized track switches and the eight
-tail replicas of the bias, and were not run again. The bias start-up row
-(section 4) moved from 8.76 to 9.20 us at ss with the replicas, so the
-power-up time at ss is expected to move by about as much. The start-up of the bias reference sets the time at every
-corner, so a host must wait at least 10 us from the start of a 1 us supply
-ramp, the figure at ss with no margin added, before it uses a held sample.
+The figures are those of ``make powerup`` on the circuits of commit 0e3302f,
+recorded in ``doc/powerup.rst`` (before KLU was set in the sign-off decks;
+the bench uses the default solver). The start-up of the bias reference sets
+the time at every corner; at ff the output common mode, which settles 11.4 mV
+above vcm, comes inside 15 mV 2.8 us after the difference is within 1 mV. A
+host must wait at least 10 us from the start of a 1 us supply ramp, the
+figure at ss (9.995 us) with no margin added, before it uses a held sample.
 Only a release of rst_n at 2 us was simulated.
 
 7. Production trim
@@ -523,7 +523,7 @@ steps are as follows.
    0.9 and 1.5 V. It must lie within +-1 mV.
 
 In the sign-off run the procedure was run at each corner, and the residual at
-the same corner was within +-0.31 mV in each of 10 mismatch samples (section
+the same corner was within +-0.29 mV in each of 10 mismatch samples (section
 4). The residual at another temperature than that of the trim was not
 simulated.
 

@@ -140,6 +140,17 @@ test or run that covers it.
      - Row ``hold_cm`` (project's own): the worst output CM error of the
        eight held samples of the ``function`` bench, at input CMs of 0.3,
        0.9 and 1.5 V, every corner.
+   * - D2
+     - Found in the whole circuit with the drawn core: the output CM under
+       mismatch was judged at tt only, and at ss one of 10 samples held
+       15.35 mV from vcm against the 15 mV budget (design note 22).
+     - Moderate
+     - Sixteen copies of the vbtail replica branch in the bias, each its own
+       instance, in place of eight (80 uA more); the whole-circuit decks
+       cap their steps at 1 ns and use KLU, so the CI run takes 10 samples
+       at every corner.
+     - Row ``hold_cm_mismatch`` (project's own), ``function`` bench, 10
+       samples at tt, ss and ff.
 
 2. Review of the whole circuit and of the layout plan
 ------------------------------------------------------

@@ -30,9 +30,9 @@ The following table gives the figures of ``make powerup`` (``signoff sim
 records/powerup.toml -j 3 powerup``) on the circuits and bench of commit
 0e3302f: the resized track switches (note 18 of the design notes), sixteen
 tail replicas in the bias (note 22), and the step capped at 1 ns as in the
-sign-off decks. The time at which the differential output alone first lies
-within 1 mV is given beside it, because the output common mode settles last
-at ff.
+sign-off decks, with ngspice's default solver (Sparse 1.3). The time at which
+the differential output alone first lies within 1 mV is given beside it,
+because the output common mode settles last at ff.
 
 .. list-table::
    :header-rows: 1
