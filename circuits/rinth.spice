@@ -54,6 +54,44 @@ cwire_out_p out_p vss 25f
 cwire_out_n out_n vss 25f
 * vcm runs to the sampler, the CMFB and the trim replica
 cwire_vcm   vcm   vss 60f
+* The estimates below take about 0.15 fF/um of metal2, as the mux node does.
+* phases from the clock driver across the sampler to the CMFB, about 200 um
+cwire_p1    p1    vss 30f
+cwire_p1_b  p1_b  vss 30f
+cwire_p1e   p1e   vss 30f
+cwire_p1e_b p1e_b vss 30f
+cwire_p2    p2    vss 30f
+cwire_p2_b  p2_b  vss 30f
+* enables from the control cells to both mux cells of a channel, up to 200 um
+cwire_en0   en0   vss 30f
+cwire_en1   en1   vss 30f
+cwire_en2   en2   vss 30f
+cwire_en3   en3   vss 30f
+cwire_en4   en4   vss 30f
+cwire_en5   en5   vss 30f
+cwire_en6   en6   vss 30f
+cwire_en7   en7   vss 30f
+* code bits to the trim DAC and reset to the CMFB, about 100 um
+cwire_code0 code0 vss 15f
+cwire_code1 code1 vss 15f
+cwire_code2 code2 vss 15f
+cwire_code3 code3 vss 15f
+cwire_code4 code4 vss 15f
+cwire_code5 code5 vss 15f
+cwire_reset reset vss 15f
+* bias lines from the bias block to the OTA, the CMFB and the DAC, about 100 um
+cwire_vbp    vbp    vss 15f
+cwire_vbpc   vbpc   vss 15f
+cwire_vbnc   vbnc   vss 15f
+cwire_vbn    vbn    vss 15f
+cwire_vbtail vbtail vss 15f
+cwire_vbcm   vbcm   vss 15f
+cwire_vbdac  vbdac  vss 15f
+* short links between abutting blocks, about 50 um: the DAC outputs to the
+* OTA folding nodes and cmc from the CMFB to the OTA
+cwire_trim_p trim_p vss 8f
+cwire_trim_n trim_n vss 8f
+cwire_cmc    cmc    vss 8f
 
 * ----------------------------------------------------------------------------
 * Estimated coupling of the input routes

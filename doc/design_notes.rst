@@ -429,7 +429,8 @@ replica is now sixteen copies of its branch, which halves the variance that
 its PMOS sources add. The same run with sixteen copies read 2.3 to 7.7 mV at
 tt, 3.9 to 13.3 mV at ss and 5.6 to 12.2 mV at ff. Adding instances changes
 the draw of every sample, so the samples are not the same draws as before;
-the row judges all ten at each corner. The copies cost another 80 uA (about
-0.14 mW), and the 8 extra PMOS gates on vbp and vbpc slow the bias start-up
-at ss and 0 C from 9.20 to 9.59 us against the 10 us row (``signoff sim
-signoff/rinth.toml startup --corner ss``).
+the row judges all ten at each corner. The copies cost another 80 uA (the
+supply power at tt rose from 1.361 to 1.514 mW in the clean-clone CI runs of
+0a4762d and 60a0995), and the gates of the eight extra branches on vbp, vbpc
+and vbnc slow the bias start-up at ss and 0 C from 9.20 to 9.59 us against
+the 10 us row (``signoff sim signoff/rinth.toml startup --corner ss``).
