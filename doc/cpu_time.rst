@@ -94,6 +94,14 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1075 s
      - 59 s
      - 1137 s
+   * - Datasheet figures only (41b7230), clean-clone CI, SIGNOFF PASS on all three, the same figures as 60a0995
+     - 972 s
+     - 58 s
+     - 1032 s
+   * - Estimated wire loads on the phase, enable, code, reset and bias nets (ee44edc), clean-clone CI, SIGNOFF PASS on all three
+     - 1277 s
+     - 72 s
+     - 1351 s
 
 3. Where the time goes
 ----------------------

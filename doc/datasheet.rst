@@ -154,7 +154,7 @@ host.
 The following table gives every figure of the sign-off run at the three
 corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
 ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
-clean-clone CI run of commit 60a0995, which ran ``signoff run`` on
+clean-clone CI run of commit ee44edc, which ran ``signoff run`` on
 ``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
 ended in SIGNOFF PASS on all three. Where a row adds temperatures, CMs or
 mismatch samples, the worst of them is given, with the case in parentheses.
@@ -177,39 +177,39 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - Source
    * - Held error against 2 x input, 8 channels (mV)
      - 16 max
-     - 0.650
-     - 0.930
+     - 0.601
+     - 0.897
      - 1.160
      - core extracted
    * - Offset after trim, CMs 0.3, 0.9 and 1.5 V, 10 mismatch samples (mV)
      - -1 to +1
      - -0.262 (sample 1)
-     - +0.287 (sample 10)
-     - -0.257 (sample 9)
+     - +0.288 (sample 10)
+     - -0.264 (sample 9)
      - core extracted
    * - Gain error against 2, before trim (%)
      - -0.5 to +0.5
-     - -0.014
-     - -0.049
-     - -0.013
+     - -0.006
+     - -0.044
+     - -0.004
      - core extracted
    * - Gain error, 10 mismatch samples (%)
      - -0.5 to +0.5
-     - -0.067 (sample 2)
-     - -0.101 (sample 2)
-     - -0.062 (sample 2)
+     - -0.059 (sample 2)
+     - -0.096 (sample 2)
+     - -0.053 (sample 2)
      - core extracted
    * - Static linearity, end-point line, 17 levels, share of 1.6 V (%)
      - 0.05 max
-     - 0.0049 (0.9 V CM)
-     - 0.0039 (1.5 V CM)
-     - 0.0266 (1.5 V CM)
+     - 0.0047 (0.9 V CM)
+     - 0.0041 (0.3 V CM)
+     - 0.0269 (1.5 V CM)
      - core extracted
    * - Settling of a full-scale step to 0.5 mV, from the start of hold (ns)
      - 80 max
-     - 49.5 (0 C)
-     - 59.2 (0 C)
-     - 39.4 (0 C)
+     - 49.8 (0 C)
+     - 59.5 (0 C)
+     - 39.6 (0 C)
      - core extracted
    * - Crosstalk from an off channel, 2.5 MHz full scale, 100 C (dB)
      - -60 max
@@ -225,13 +225,13 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - model
    * - Model gain error against the transistors (%)
      - 0.05 max
-     - 0.0053
-     - 0.0072
-     - 0.0096
+     - 0.0136
+     - 0.0020
+     - 0.0188
      - model against core extracted
    * - Supply power at 5 MS/s, full-scale input (mW)
      - 2 max
-     - 1.514
+     - 1.517
      - not run
      - not run
      - core extracted
@@ -261,21 +261,21 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - bias schematic, OTA and CMFB extracted
    * - Output CM error of the first sample after reset (mV)
      - 10 max
-     - 0.92
-     - 5.24
-     - 7.99
+     - 0.85
+     - 5.25
+     - 8.06
      - core extracted
    * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
      - 15 max
-     - 2.04
-     - 5.24
-     - 10.87
+     - 2.26
+     - 5.25
+     - 11.18
      - core extracted
    * - The same, 10 mismatch samples (mV)
      - 15 max
-     - 7.67 (sample 3)
-     - 13.32 (sample 3)
-     - 12.18 (sample 8)
+     - 7.66 (sample 3)
+     - 13.40 (sample 3)
+     - 12.49 (sample 8)
      - core extracted
    * - Trim step, input-referred (mV)
      - 0.5115 to 0.5885

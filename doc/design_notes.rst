@@ -434,3 +434,20 @@ supply power at tt rose from 1.361 to 1.514 mW in the clean-clone CI runs of
 0a4762d and 60a0995), and the gates of the eight extra branches on vbp, vbpc
 and vbnc slow the bias start-up at ss and 0 C from 9.20 to 9.59 us against
 the 10 us row (``signoff sim signoff/rinth.toml startup --corner ss``).
+
+23. Wire loads on the control, clock and bias nets
+--------------------------------------------------
+
+The top netlist carried estimated wire loads on the mux nodes, the outputs
+and vcm only, so the phases, the enables, the code bits, reset and the bias
+lines ran between blocks with no wire at all. ``circuits/rinth.spice`` now
+adds about 0.15 fF/um of metal2 on each: 30 fF on each phase and enable,
+15 fF on each code bit, reset and bias line, and 8 fF on trim_p, trim_n and
+cmc. Against the clean-clone CI run of 60a0995, the run of ee44edc moved
+the gain error from -0.014, -0.049 and -0.013 % to -0.006, -0.044 and
+-0.004 % (tt, ss, ff), and model_gain from 0.0053, 0.0072 and 0.0096 % to
+0.0136, 0.0020 and 0.0188 %, because the model's block decks do not carry
+these loads. hold_cm at ff went from 10.87 to 11.18 mV, hold_cm_mismatch at
+ss from 13.32 to 13.40 mV, and settling at ss and 0 C from 59.2 to 59.5 ns.
+Every row is still met. The block benches (ota, stability, noise, track,
+trimstep) build their own netlists and do not carry the new loads.

@@ -38,7 +38,7 @@ logic as kit cells) is simulated from its schematic with estimated wire
 loads. The SFDR comes from the real-number model (`model/rinth.sv`) with the
 block parameters of each corner. The figures below are those of
 `build/signoff/rinth/spec/table.md` from `signoff run signoff/rinth.toml` in
-the clean-clone CI run of commit 60a0995, which ended in SIGNOFF PASS for
+the clean-clone CI run of commit ee44edc, which ended in SIGNOFF PASS for
 `signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml`. "Worst" is
 over the corners that the row names (tt; ss at 1.71 V; ff at 1.89 V; with the
 temperatures that the row adds) and over its mismatch samples. The datasheet
@@ -46,17 +46,17 @@ temperatures that the row adds) and over its mismatch samples. The datasheet
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.650 mV | tt | met |
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.601 mV | tt | met |
 | function: the same at every corner | ≤ 16 mV | 1.160 mV | ff | met |
-| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.287 mV | ss, sample 10 | met |
-| gain_error (extracted OTA and CMFB) | ±0.5 % | −0.049 % | ss | met |
-| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0266 % | ff, 1.5 V CM | met |
-| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 59.2 ns | ss, 0 C | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.288 mV | ss, sample 10 | met |
+| gain_error (extracted OTA and CMFB) | ±0.5 % | −0.044 % | ss | met |
+| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0269 % | ff, 1.5 V CM | met |
+| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 59.5 ns | ss, 0 C | met |
 | crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.4 dB | ff, 100 C | met |
 | sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 64.87 dB | ss, 0.9 V CM | met |
-| power at 5 MS/s | ≤ 2 mW | 1.514 mW | tt | met |
+| power at 5 MS/s | ≤ 2 mW | 1.517 mW | tt | met |
 | noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 134.8 uV | ff, 100 C | met |
-| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0096 % | ff | met |
+| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0188 % | ff | met |
 | stability_dm, phase margin in hold | ≥ 60 deg | 78.3 deg | ff, 0 C | met |
 | stability_cm, phase margin in hold | ≥ 45 deg | 96.2 deg | ff, 0 C | met |
 | startup of the bias | ≤ 10 us | 9.59 us | ss, 0 C, 1 us ramp | met |
@@ -64,10 +64,10 @@ temperatures that the row adds) and over its mismatch samples. The datasheet
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD, sky130hd | met |
 | slack_slow / slack_fast, 5 % derate | ≥ 0 ns | +1.821 / +0.507 ns | slow / fast library | met |
-| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 7.99 mV | ff | met |
-| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 10.87 mV | ff | met |
-| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 15 mV | 13.32 mV | ss, sample 3 | met |
-| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.101 % | ss, sample 2 | met |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 8.06 mV | ff | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 11.18 mV | ff | met |
+| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 15 mV | 13.40 mV | ss, sample 3 | met |
+| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.096 % | ss, sample 2 | met |
 | ota_gbw (own) | ≥ 80 MHz | 82.9 MHz | ss, 100 C | met |
 | ota_margin (own) | ≥ 65 deg | 79.8 deg | ss, 100 C | met |
 | switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 183.0 Ohm | ss, 0 C | met |
@@ -126,7 +126,7 @@ Other targets are listed in the following table.
 `.ci/run` does what CI does: it installs what is missing, builds the logic
 and the layouts, runs `make test`, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. On 8 cores its clean-clone run of
-commit 60a0995 took 1137 s (`doc/cpu_time.rst`).
+commit ee44edc took 1351 s (`doc/cpu_time.rst`).
 
 ## 4. Tools
 
