@@ -476,22 +476,22 @@ stays valid.
      - Source
    * - tt, 1.80 V, 27 C
      - 7.2 us
-     - +2.49 mV
+     - +2.67 mV
      - core extracted
    * - ss, 1.71 V, 0 C
      - 10.0 us
-     - -1.82 mV
+     - -1.84 mV
      - core extracted
    * - ff, 1.89 V, 100 C
-     - 8.0 us
-     - +11.42 mV
+     - 8.2 us
+     - +11.75 mV
      - core extracted
 
-The figures are those of ``make powerup`` on the circuits of commit 0e3302f,
+The figures are those of ``make powerup`` on the circuits of commit bb3d33c,
 recorded in ``doc/powerup.rst`` (before KLU was set in the sign-off decks;
 the bench uses the default solver). The start-up of the bias reference sets
-the time at every corner; at ff the output common mode, which settles 11.4 mV
-above vcm, comes inside 15 mV 2.8 us after the difference is within 1 mV. A
+the time at every corner; at ff the output common mode, which settles 11.7 mV
+above vcm, comes inside 15 mV 3.0 us after the difference is within 1 mV. A
 host must wait at least 10 us from the start of a 1 us supply ramp, the
 figure at ss (9.995 us) with no margin added, before it uses a held sample.
 Only a release of rst_n at 2 us was simulated.
