@@ -187,6 +187,7 @@ dict for {name pipe} $jobs {
 }
 
 set pairs {}
+set largest_pairs {}
 foreach common_mode $common_modes {
     set deck [dict get $decks track_$common_mode]
     set log [check_deck $deck]
@@ -199,7 +200,11 @@ foreach common_mode $common_modes {
     puts [format "track at %.1f V: hd3 model %.2f dB, transistors %.2f dB; sfdr model %.2f dB, transistors %.2f dB" \
         $common_mode [dict get $model hd3_db] [dict get $transistor hd3_db] \
         [dict get $model sfdr_db] [dict get $transistor sfdr_db]]
+    puts [format "track at %.1f V: largest harmonic model HD%d %.2f dB, transistors HD%d %.2f dB" \
+        $common_mode [dict get $model hd_max_order] [dict get $model hd_max_db] \
+        [dict get $transistor hd_max_order] [dict get $transistor hd_max_db]]
     lappend pairs [list [dict get $model hd3_db] [dict get $transistor hd3_db]]
+    lappend largest_pairs [list [dict get $model hd_max_db] [dict get $transistor hd_max_db]]
 }
 
 set log [check_deck [dict get $decks gain]]
@@ -213,4 +218,5 @@ puts [format "gain error: model %.4f %%, transistors %.4f %%" $model_gain $trans
 # ----------------------------------------------------------------------------
 puts [format "sfdr_db = %.3f" $worst_sfdr]
 puts [format "track_hd3_error_db = %.3f" [model_figures::worst_difference $pairs]]
+puts [format "track_hd_max_error_db = %.3f" [model_figures::worst_difference $largest_pairs]]
 puts [format "gain_match_pct = %.5f" [expr {abs($model_gain - $transistor_gain)}]]

@@ -87,19 +87,22 @@ proc model_figures::read_record {path columns count} {
 # ----------------------------------------------------------------------------
 # Spectrum
 # ----------------------------------------------------------------------------
-# Fundamental bin, SFDR, HD2 and HD3 of a coherent record, whose fundamental
-# must fall on bin CYCLES.
+# Fundamental bin, SFDR, HD2, HD3 and the largest of HD2 to HD7 with its
+# order, of a coherent record whose fundamental must fall on bin CYCLES.
 proc model_figures::spectrum {samples cycles} {
     set amplitudes [spectrum::amplitudes $samples]
     set bin [spectrum::fundamental $amplitudes]
     if {$bin != $cycles} {
         error "model_figures: largest bin $bin, but the record holds $cycles cycles"
     }
+    lassign [spectrum::largest_harmonic $amplitudes $bin 2 7] order level
     return [dict create \
-        amplitudes $amplitudes \
-        sfdr_db [spectrum::sfdr_db $amplitudes $bin] \
-        hd2_db [spectrum::harmonic_db $amplitudes $bin 2] \
-        hd3_db [spectrum::harmonic_db $amplitudes $bin 3]]
+        amplitudes   $amplitudes \
+        sfdr_db      [spectrum::sfdr_db $amplitudes $bin] \
+        hd2_db       [spectrum::harmonic_db $amplitudes $bin 2] \
+        hd3_db       [spectrum::harmonic_db $amplitudes $bin 3] \
+        hd_max_db    $level \
+        hd_max_order $order]
 }
 
 # ----------------------------------------------------------------------------

@@ -184,3 +184,20 @@ proc spectrum::sfdr_db {amplitudes bin} {
     }
     return [expr {-[ratio_db $spur [lindex $amplitudes $bin]]}]
 }
+
+# Largest of harmonics FIRST to LAST against the fundamental at BIN, as
+# {order dB}. Each order is read as harmonic_db reads it, folded, so a
+# harmonic that folds onto DC or the fundamental fails the whole search.
+proc spectrum::largest_harmonic {amplitudes bin {first 2} {last 7}} {
+    if {$first < 2 || $last < $first} {
+        error "spectrum: no harmonics from $first to $last"
+    }
+    set worst {}
+    for {set order $first} {$order <= $last} {incr order} {
+        set level [harmonic_db $amplitudes $bin $order]
+        if {[llength $worst] == 0 || $level > [lindex $worst 1]} {
+            set worst [list $order $level]
+        }
+    }
+    return $worst
+}

@@ -20,5 +20,9 @@ if {$bin != $cycles} {
     error "track: largest bin $bin, but the record holds $cycles cycles"
 }
 puts [format "fundamental_mv = %.5g" [expr {1e3 * [lindex $amplitudes $bin]}]]
-puts [format "hd2_db = %.4g" [spectrum::harmonic_db $amplitudes $bin 2]]
-puts [format "hd3_db = %.4g" [spectrum::harmonic_db $amplitudes $bin 3]]
+for {set order 2} {$order <= 7} {incr order} {
+    puts [format "hd${order}_db = %.4g" [spectrum::harmonic_db $amplitudes $bin $order]]
+}
+lassign [spectrum::largest_harmonic $amplitudes $bin 2 7] order level
+puts [format "hd_max_db = %.4g" $level]
+puts "hd_max_order = $order"

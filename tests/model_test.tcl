@@ -84,7 +84,25 @@ set figures [model_figures::spectrum $samples 471]
 near "spectrum, HD3" [dict get $figures hd3_db] -70.0 1e-6
 near "spectrum, HD2" [dict get $figures hd2_db] -80.0 1e-6
 near "spectrum, SFDR" [dict get $figures sfdr_db] 70.0 1e-6
+near "spectrum, largest harmonic" [dict get $figures hd_max_db] -70.0 1e-6
+near "spectrum, largest order" [dict get $figures hd_max_order] 3 0
 fails "spectrum, fundamental elsewhere" {model_figures::spectrum $samples 470}
+fails "spectrum, garbled sample" {model_figures::spectrum [lreplace $samples 100 100 x] 471}
+fails "spectrum, short record" {model_figures::spectrum [lrange $samples 0 999] 471}
+
+# continuous track, 5 cycles in 1024, HD5 above HD3 and then below it
+foreach {name fifth third order} {fifth -63.4 -65.6 5 third -68.0 -65.6 3} {
+    set samples {}
+    for {set n 0} {$n < 1024} {incr n} {
+        set phase [expr {2.0 * $pi * 5 * $n / 1024}]
+        lappend samples [expr {0.4 * sin($phase) + 0.4 * pow(10, $third / 20.0) * sin(3 * $phase + 0.5)
+            + 0.4 * pow(10, $fifth / 20.0) * sin(5 * $phase + 1.5) + 0.4e-4 * sin(7 * $phase)}]
+    }
+    set figures [model_figures::spectrum $samples 5]
+    near "track $name larger, largest harmonic" [dict get $figures hd_max_db] [expr {max($fifth, $third)}] 0.1
+    near "track $name larger, order" [dict get $figures hd_max_order] $order 0
+    near "track $name larger, HD3" [dict get $figures hd3_db] $third 1e-6
+}
 
 # ----------------------------------------------------------------------------
 # Gain error and comparison
@@ -99,6 +117,8 @@ near "compare, worst first" [model_figures::worst_difference {{-70 -68} {-80 -81
 near "compare, worst last" [model_figures::worst_difference {{-80 -81} {-70 -68}}] 2.0 1e-12
 near "compare, model lower" [model_figures::worst_difference {{-75 -70}}] 5.0 1e-12
 fails "compare, nothing" {model_figures::worst_difference {}}
+fails "compare, garbled value" {model_figures::worst_difference {{-70 -68} {-63.4 x}}}
+fails "compare, one value" {model_figures::worst_difference {{-70 -68} {-63.4}}}
 
 # ----------------------------------------------------------------------------
 # Model in Icarus

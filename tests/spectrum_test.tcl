@@ -104,6 +104,54 @@ near "odd spur, HD2 unchanged" [spectrum::harmonic_db $amplitudes 471 2] -60.0 1
 near "no harmonic" [spectrum::harmonic_db [spectrum::amplitudes [tone 64 3 1.0 {}]] 3 2] -300.0 20.0
 
 # ----------------------------------------------------------------------------
+# Largest harmonic, HD2 to HD7
+# ----------------------------------------------------------------------------
+# 471 cycles in 1024 fold HD4 to HD7 onto bins 164, 307, 246 and 225.
+set levels {2 -84.0 3 -71.0 4 -90.0 5 -66.0 6 -95.0 7 -88.0}
+proc harmonic_set {amplitude levels} {
+    set harmonics {}
+    foreach {order level} $levels {
+        lappend harmonics $order [expr {$amplitude * 10 ** ($level / 20.0)}] [expr {0.37 * $order}]
+    }
+    return $harmonics
+}
+set amplitudes [spectrum::amplitudes [tone 1024 471 0.8 [harmonic_set 0.8 $levels]]]
+foreach {order bin} {4 164 5 307 6 246 7 225} {
+    near "folded, harmonic $order bin" [spectrum::harmonic_bin 471 $order 1024] $bin 0
+}
+lassign [spectrum::largest_harmonic $amplitudes 471] order level
+near "fifth larger, order" $order 5 0
+near "fifth larger, level" $level -66.0 0.1
+near "fifth larger, HD5" [spectrum::harmonic_db $amplitudes 471 5] -66.0 1e-6
+near "fifth larger, HD3" [spectrum::harmonic_db $amplitudes 471 3] -71.0 1e-6
+
+set amplitudes [spectrum::amplitudes [tone 1024 471 0.8 [harmonic_set 0.8 {2 -84.0 3 -66.0 4 -90.0 5 -71.0 6 -95.0 7 -88.0}]]]
+lassign [spectrum::largest_harmonic $amplitudes 471] order level
+near "third larger of seven, order" $order 3 0
+near "third larger of seven, level" $level -66.0 0.1
+
+# the ends of the range, and a range that leaves the largest out
+set amplitudes [spectrum::amplitudes [tone 1024 5 0.4 [harmonic_set 0.4 {2 -61.0 3 -75.0 7 -79.0 8 -50.0}]]]
+lassign [spectrum::largest_harmonic $amplitudes 5] order level
+near "second largest of seven, order" $order 2 0
+near "second largest of seven, level" $level -61.0 0.1
+set amplitudes [spectrum::amplitudes [tone 1024 5 0.4 [harmonic_set 0.4 {2 -79.0 3 -75.0 7 -61.0 8 -50.0}]]]
+lassign [spectrum::largest_harmonic $amplitudes 5] order level
+near "seventh largest of seven, order" $order 7 0
+near "seventh largest of seven, level" $level -61.0 0.1
+lassign [spectrum::largest_harmonic $amplitudes 5 2 3] order level
+near "second and third only, order" $order 3 0
+near "second and third only, level" $level -75.0 0.1
+
+# 32 samples at bin 4: HD4 folds onto bin 16, HD7 onto the fundamental
+set short [spectrum::amplitudes [tone 32 4 1.0 {}]]
+fails "largest, seventh on the fundamental" {spectrum::largest_harmonic $short 4}
+fails "largest, empty range" {spectrum::largest_harmonic $short 4 5 4}
+fails "largest, first harmonic" {spectrum::largest_harmonic $short 4 1 3}
+fails "largest, silent record" {spectrum::largest_harmonic [spectrum::amplitudes [lrepeat 32 0.0]] 4}
+fails "largest, text amplitude" {spectrum::largest_harmonic [lreplace $short 12 12 abc] 4 2 3}
+
+# ----------------------------------------------------------------------------
 # Record on a closed interval
 # ----------------------------------------------------------------------------
 set times {}
@@ -157,6 +205,30 @@ set printed [figures [run_post $folder]]
 near "post, fundamental" [dict get $printed fundamental_mv] 350.0 0.01
 near "post, HD2" [dict get $printed hd2_db] -80.0 0.01
 near "post, HD3" [dict get $printed hd3_db] -66.0 0.01
+truth "post, HD5 empty" [expr {[dict get $printed hd5_db] < -200}] "HD5 [dict get $printed hd5_db] dB"
+near "post, largest" [dict get $printed hd_max_db] -66.0 0.01
+near "post, largest order" [dict get $printed hd_max_order] 3 0
+
+# HD5 above HD3 in the record, then HD3 above HD5
+foreach {name levels order level} {
+    fifth {2 -80.0 3 -70.0 5 -63.4 7 -77.0} 5 -63.4
+    third {2 -80.0 3 -63.4 5 -70.0 7 -77.0} 3 -63.4
+} {
+    set samples [tone 256 5 0.35 [harmonic_set 0.35 $levels] 0.02]
+    set handle [open [file join $folder track.txt] w]
+    for {set n 0} {$n <= 256} {incr n} {
+        puts $handle [format "%.10e %.10e" [expr {4.3482e-7 + $n * 8.4926e-9}] [lindex $samples [expr {$n % 256}]]]
+    }
+    close $handle
+    set printed [figures [run_post $folder]]
+    near "post, $name larger, largest" [dict get $printed hd_max_db] $level 0.01
+    near "post, $name larger, order" [dict get $printed hd_max_order] $order 0
+    near "post, $name larger, HD7" [dict get $printed hd7_db] -77.0 0.01
+    foreach other {4 6} {
+        truth "post, $name larger, HD$other empty" [expr {[dict get $printed hd${other}_db] < -200}] \
+            "HD$other [dict get $printed hd${other}_db] dB"
+    }
+}
 set handle [open [file join $folder run.log] w]
 puts $handle "record cycles 7"
 close $handle
