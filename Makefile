@@ -46,7 +46,9 @@ flow:
 # named by GDS_OUT.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/gds/ota.gds build/gds/cmfb.gds
+DRAWN = ota cmfb
+
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/magic/%.spice) $(DRAWN:%=build/extracted/merged/%.spice)
 
 build/gds/%.gds: layout/%.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
@@ -55,6 +57,21 @@ build/gds/%.gds: layout/%.tcl
 	cd build/layout/$* && GDS_OUT=$(CURDIR)/$@ $(MAGIC) $(CURDIR)/$< </dev/null >magic.log 2>&1 \
 	    || { tail -n 20 build/layout/$*/magic.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/$*/magic.log; echo "$@ was not written" >&2; exit 1; }
+
+# Capacitance-only extraction by signoff extract, which runs Magic as the
+# sign-off does and names the nets as the schematic. It refuses a
+# configuration whose extracted netlist is not there yet, so the block's
+# merged_netlist is emptied for this one step.
+build/extracted/magic/%.spice: build/gds/%.gds signoff/%.toml circuits/%.spice
+	rm -f $@
+	mkdir -p build/extracted/magic
+	$(SIGNOFF) extract signoff/$*.toml $* -j 1 -D merged_netlist= \
+	    --out build/extracted/log/$* --to build/extracted/magic
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+# One device for each schematic device, with every extracted capacitance
+build/extracted/merged/%.spice: build/extracted/magic/%.spice circuits/%.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl circuits/$*.spice $< $@
 
 # Small pictures of the built layouts, committed in doc/
 PYTHON_EXE ?= python3

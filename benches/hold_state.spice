@@ -12,6 +12,7 @@
 .param phase1e = 0
 .param phase2 = {vdd}
 .param code   = 32
+.param boost  = 0.87
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and phases
@@ -37,22 +38,22 @@ vlogic0 logic0 0 0
 rin_p0 in_src in_p0 1k
 rin_n0 in_src in_n0 1k
 rin_off in_src in_off 1k
-xmux_p0 in_p0  mux_p logic1 vdd vss mux_switch
-xmux_p1 in_off mux_p logic0 vdd vss mux_switch
-xmux_p2 in_off mux_p logic0 vdd vss mux_switch
-xmux_p3 in_off mux_p logic0 vdd vss mux_switch
-xmux_p4 in_off mux_p logic0 vdd vss mux_switch
-xmux_p5 in_off mux_p logic0 vdd vss mux_switch
-xmux_p6 in_off mux_p logic0 vdd vss mux_switch
-xmux_p7 in_off mux_p logic0 vdd vss mux_switch
-xmux_n0 in_n0  mux_n logic1 vdd vss mux_switch
-xmux_n1 in_off mux_n logic0 vdd vss mux_switch
-xmux_n2 in_off mux_n logic0 vdd vss mux_switch
-xmux_n3 in_off mux_n logic0 vdd vss mux_switch
-xmux_n4 in_off mux_n logic0 vdd vss mux_switch
-xmux_n5 in_off mux_n logic0 vdd vss mux_switch
-xmux_n6 in_off mux_n logic0 vdd vss mux_switch
-xmux_n7 in_off mux_n logic0 vdd vss mux_switch
+xmux_p0 in_p0  mux_p logic1 p2_b vdd vss mux_switch
+xmux_p1 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_p2 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_p3 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_p4 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_p5 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_p6 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_p7 in_off mux_p logic0 p2_b vdd vss mux_switch
+xmux_n0 in_n0  mux_n logic1 p2_b vdd vss mux_switch
+xmux_n1 in_off mux_n logic0 p2_b vdd vss mux_switch
+xmux_n2 in_off mux_n logic0 p2_b vdd vss mux_switch
+xmux_n3 in_off mux_n logic0 p2_b vdd vss mux_switch
+xmux_n4 in_off mux_n logic0 p2_b vdd vss mux_switch
+xmux_n5 in_off mux_n logic0 p2_b vdd vss mux_switch
+xmux_n6 in_off mux_n logic0 p2_b vdd vss mux_switch
+xmux_n7 in_off mux_n logic0 p2_b vdd vss mux_switch
 cwire_mux_p mux_p vss 45f
 cwire_mux_n mux_n vss 45f
 
@@ -131,3 +132,22 @@ ldc_c cmc_settled cmc 1T
 .option rshunt=1e13
 .nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_out_p)=0.9 v(ota_out_n)=0.9
 .nodeset v(xcmfb.ra_p)=0.9 v(xcmfb.ra_n)=0.9 v(xcmfb.rb_p)=0.68 v(xcmfb.rb_n)=0.68
+
+* A bootstrap capacitor is open at DC, so a switch that is on would float
+* its gate in .op. A 1 TH inductor from each top plate to its bottom plate
+* plus the capacitor's charge holds it, open at every analysed frequency.
+* The charge is vdd while the bootstrap refreshes and boost times vdd while
+* its switch is on, the level that a clocked transient leaves after charge
+* sharing with the gate node (0.85 to 0.88 vdd, track deck at tt, ss, ff).
+.param boost_trk = {phase1 > 0.5*vdd ? boost*vdd : vdd}
+.param boost_hld = {phase2 > 0.5*vdd ? boost*vdd : vdd}
+eboost_mp boost_mp 0 vol='v(xmux_p0.bot) + boost_trk'
+lboost_mp boost_mp xmux_p0.top 1T
+eboost_mn boost_mn 0 vol='v(xmux_n0.bot) + boost_trk'
+lboost_mn boost_mn xmux_n0.top 1T
+eboost_ip boost_ip 0 vol='v(xsampler.cbb_in_p) + boost_trk'
+lboost_ip boost_ip xsampler.cbt_in_p 1T
+eboost_in boost_in 0 vol='v(xsampler.cbb_in_n) + boost_trk'
+lboost_in boost_in xsampler.cbt_in_n 1T
+eboost_sh boost_sh 0 vol='v(xsampler.cbb_sh) + boost_hld'
+lboost_sh boost_sh xsampler.cbt_sh 1T

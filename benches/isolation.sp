@@ -56,22 +56,22 @@ rin_n4 vlevel in_n4 1k
 rin_n5 vlevel in_n5 1k
 rin_n6 vlevel in_n6 1k
 rin_n7 vlevel in_n7 1k
-xmux_p0 in_p0 mux_p en_on  vdd vss mux_switch
-xmux_p1 in_p1 mux_p en_off vdd vss mux_switch
-xmux_p2 in_p2 mux_p en_off vdd vss mux_switch
-xmux_p3 in_p3 mux_p en_off vdd vss mux_switch
-xmux_p4 in_p4 mux_p en_off vdd vss mux_switch
-xmux_p5 in_p5 mux_p en_off vdd vss mux_switch
-xmux_p6 in_p6 mux_p en_off vdd vss mux_switch
-xmux_p7 in_p7 mux_p en_off vdd vss mux_switch
-xmux_n0 in_n0 mux_n en_on  vdd vss mux_switch
-xmux_n1 in_n1 mux_n en_off vdd vss mux_switch
-xmux_n2 in_n2 mux_n en_off vdd vss mux_switch
-xmux_n3 in_n3 mux_n en_off vdd vss mux_switch
-xmux_n4 in_n4 mux_n en_off vdd vss mux_switch
-xmux_n5 in_n5 mux_n en_off vdd vss mux_switch
-xmux_n6 in_n6 mux_n en_off vdd vss mux_switch
-xmux_n7 in_n7 mux_n en_off vdd vss mux_switch
+xmux_p0 in_p0 mux_p en_on  phi2_b vdd vss mux_switch
+xmux_p1 in_p1 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p2 in_p2 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p3 in_p3 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p4 in_p4 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p5 in_p5 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p6 in_p6 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p7 in_p7 mux_p en_off phi2_b vdd vss mux_switch
+xmux_n0 in_n0 mux_n en_on  phi2_b vdd vss mux_switch
+xmux_n1 in_n1 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n2 in_n2 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n3 in_n3 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n4 in_n4 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n5 in_n5 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n6 in_n6 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n7 in_n7 mux_n en_off phi2_b vdd vss mux_switch
 * estimated mux node wire, about 300 um of metal2
 cwire_mux_p mux_p vss 45f
 cwire_mux_n mux_n vss 45f
@@ -82,6 +82,17 @@ cadc_p out_p vss 2p
 cadc_n out_n vss 2p
 rbias_p out_p vcm 10meg
 rbias_n out_n vcm 10meg
+* The on switches' bootstrap capacitors are open at DC. A 1 TH inductor from
+* each top plate to its bottom plate plus the charge that a clocked transient
+* leaves (0.85 to 0.88 vdd) holds their gates in .op, open at 2.5 MHz.
+eboost_mp boost_mp 0 vol='v(xmux_p0.bot) + 0.87*vdd'
+lboost_mp boost_mp xmux_p0.top 1T
+eboost_mn boost_mn 0 vol='v(xmux_n0.bot) + 0.87*vdd'
+lboost_mn boost_mn xmux_n0.top 1T
+eboost_ip boost_ip 0 vol='v(xsampler.cbb_in_p) + 0.87*vdd'
+lboost_ip boost_ip xsampler.cbt_in_p 1T
+eboost_in boost_in 0 vol='v(xsampler.cbb_in_n) + 0.87*vdd'
+lboost_in boost_in xsampler.cbt_in_n 1T
 .ends isolation_cell
 
 * ============================================================================

@@ -3,18 +3,13 @@
 * ============================================================================
 * The channel input, the mux node and the plate of each side are held at
 * vbias by bench sources, so that the admittance between them gives the
-* switch resistances and the capacitance of each node at that level.
-.param vbias  = 0.9
-.param rdrive = 100
+* switch resistances and the capacitance of each node at that level. The
+* path itself is benches/model_track_path.spice.
+.param vbias = 0.9
 
 * ----------------------------------------------------------------------------
-* Supplies, reference and static track phases
+* Static track phases
 * ----------------------------------------------------------------------------
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vcmsrc  vcm_src 0 0.9
-rcm     vcm_src vcm {rdrive}
-
 vphi1    phi1_src    0 {vdd}
 vphi1_b  phi1_b_src  0 0
 vphi1e   phi1e_src   0 {vdd}
@@ -28,11 +23,6 @@ rphi1e_b phi1e_b_src phi1e_b {rdrive}
 rphi2    phi2_src    phi2    {rdrive}
 rphi2_b  phi2_b_src  phi2_b  {rdrive}
 
-venon  en_on_src  0 {vdd}
-venoff en_off_src 0 0
-renon  en_on_src  en_on  {rdrive}
-renoff en_off_src en_off {rdrive}
-
 * ----------------------------------------------------------------------------
 * Held nodes
 * ----------------------------------------------------------------------------
@@ -43,37 +33,25 @@ vhold_in_n    in_n0           0 dc {vbias} ac 0
 vhold_mux_n   mux_n           0 dc {vbias} ac 0
 vhold_plate_n xsampler.bot_n  0 dc {vbias} ac 0
 
-* the seven off channels sit at the reference behind their sources
-vidle   idle_src 0 0.9
-ridle_p idle_src in_idle_p 143
-ridle_n idle_src in_idle_n 143
-
 * ----------------------------------------------------------------------------
-* Multiplexer and sampler
+* Bench-only DC paths
 * ----------------------------------------------------------------------------
-xmux_p0 in_p0     mux_p en_on  vdd vss mux_switch
-xmux_p1 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p2 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p3 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p4 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p5 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p6 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p7 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_n0 in_n0     mux_n en_on  vdd vss mux_switch
-xmux_n1 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n2 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n3 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n4 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n5 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n6 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n7 in_idle_n mux_n en_off vdd vss mux_switch
-* estimated mux node wire, as in the top netlist
-cwire_mux_p mux_p vss 45f
-cwire_mux_n mux_n vss 45f
-
-xsampler mux_p mux_n x_p x_n out_p out_n vcm phi1 phi1_b phi1e phi1e_b
-+ phi2 phi2_b vdd vss sampler
-cadc_p  out_p vss 2p
-cadc_n  out_n vss 2p
-rbias_p out_p vcm 10meg
-rbias_n out_n vcm 10meg
+* In track the boosted gate of each on switch hangs on its bootstrap
+* capacitor alone, which an operating point leaves open, so the switch
+* would read off. A 1 TH inductor from each top plate to its bottom plate
+* plus the boost sets the charge that the capacitor really holds and is
+* open at every analysed frequency. The boosts are measured per level in a
+* clocked transient (benches/model_boost.spice) and set by alter. The off
+* channels and S_sh are in their refresh state and need nothing.
+eboost_mux_p  base_mux_p  0 xmux_p0.bot      0 1
+eboost_mux_n  base_mux_n  0 xmux_n0.bot      0 1
+eboost_in_p   base_in_p   0 xsampler.cbb_in_p 0 1
+eboost_in_n   base_in_n   0 xsampler.cbb_in_n 0 1
+vboost_mux_p  boost_mux_p base_mux_p dc 1.5
+vboost_mux_n  boost_mux_n base_mux_n dc 1.5
+vboost_in_p   boost_in_p  base_in_p  dc 1.5
+vboost_in_n   boost_in_n  base_in_n  dc 1.5
+lboost_mux_p  boost_mux_p xmux_p0.top       1T
+lboost_mux_n  boost_mux_n xmux_n0.top       1T
+lboost_in_p   boost_in_p  xsampler.cbt_in_p 1T
+lboost_in_n   boost_in_n  xsampler.cbt_in_n 1T

@@ -4,7 +4,9 @@
 * The summing nodes carry the amplifier's input capacitance (cx_p, cx_n) in
 * place of the OTA, and the outputs are held at vcm, as S_o holds them in
 * track. The island charges just after phi1e falls give the charge that S_x
-* leaves on them, which the plate levels alone do not show.
+* leaves on them, which the plate levels alone do not show. The bootstrap
+* capacitors are only charged by the first hold, so the second track is the
+* one read.
 .param vlevel = 0.35
 .param vicm   = 0.9
 .param cx_p   = 0.25p
@@ -42,22 +44,22 @@ ridle_n idle_src in_idle_n 143
 * ----------------------------------------------------------------------------
 * Multiplexer and sampler
 * ----------------------------------------------------------------------------
-xmux_p0 in_p0     mux_p en_on  vdd vss mux_switch
-xmux_p1 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p2 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p3 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p4 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p5 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p6 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_p7 in_idle_p mux_p en_off vdd vss mux_switch
-xmux_n0 in_n0     mux_n en_on  vdd vss mux_switch
-xmux_n1 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n2 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n3 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n4 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n5 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n6 in_idle_n mux_n en_off vdd vss mux_switch
-xmux_n7 in_idle_n mux_n en_off vdd vss mux_switch
+xmux_p0 in_p0     mux_p en_on  p2_b vdd vss mux_switch
+xmux_p1 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_p2 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_p3 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_p4 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_p5 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_p6 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_p7 in_idle_p mux_p en_off p2_b vdd vss mux_switch
+xmux_n0 in_n0     mux_n en_on  p2_b vdd vss mux_switch
+xmux_n1 in_idle_n mux_n en_off p2_b vdd vss mux_switch
+xmux_n2 in_idle_n mux_n en_off p2_b vdd vss mux_switch
+xmux_n3 in_idle_n mux_n en_off p2_b vdd vss mux_switch
+xmux_n4 in_idle_n mux_n en_off p2_b vdd vss mux_switch
+xmux_n5 in_idle_n mux_n en_off p2_b vdd vss mux_switch
+xmux_n6 in_idle_n mux_n en_off p2_b vdd vss mux_switch
+xmux_n7 in_idle_n mux_n en_off p2_b vdd vss mux_switch
 cwire_mux_p mux_p vss 45f
 cwire_mux_n mux_n vss 45f
 

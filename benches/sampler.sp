@@ -4,25 +4,29 @@
 .include ../circuits/sampler.spice
 .option reltol=1e-4
 
-.param itest = 10u
-.param voff  = 0.9
-.param rsrc  = 1k
-.param rdrive= 100
+.param itest  = 10u
+.param voff   = 0.9
+.param rsrc   = 1k
+.param rdrive = 100
+.param period = 200n
+.param tedge  = 0.5n
 
 * ============================================================================
-* Supplies, reference and static track phases
+* Supplies, reference and phases
 * ============================================================================
+* The bootstrapped switches only hold their gates while clocked, so the
+* sweep is a transient at 5 MS/s with one input level each period.
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcmsrc  vcm_src 0 0.9
 rcm     vcm_src vcm {rdrive}
 
-vphi1    phi1_src    0 {vdd}
-vphi1_b  phi1_b_src  0 0
-vphi1e   phi1e_src   0 {vdd}
-vphi1e_b phi1e_b_src 0 0
-vphi2    phi2_src    0 0
-vphi2_b  phi2_b_src  0 {vdd}
+vphi1    phi1_src    0 pulse({vdd} 0 {96n-tedge/2} {tedge} {tedge} {104n-tedge} {period})
+vphi1_b  phi1_b_src  0 pulse(0 {vdd} {96n-tedge/2} {tedge} {tedge} {104n-tedge} {period})
+vphi1e   phi1e_src   0 pulse({vdd} 0 {94n-tedge/2} {tedge} {tedge} {106n-tedge} {period})
+vphi1e_b phi1e_b_src 0 pulse(0 {vdd} {94n-tedge/2} {tedge} {tedge} {106n-tedge} {period})
+vphi2    phi2_src    0 pulse(0 {vdd} {100n-tedge/2} {tedge} {tedge} {96n-tedge} {period})
+vphi2_b  phi2_b_src  0 pulse({vdd} 0 {100n-tedge/2} {tedge} {tedge} {96n-tedge} {period})
 rphi1    phi1_src    phi1    {rdrive}
 rphi1_b  phi1_b_src  phi1_b  {rdrive}
 rphi1e   phi1e_src   phi1e   {rdrive}
@@ -39,7 +43,18 @@ renoff en_off_src en_off {rdrive}
 * Inputs
 * ============================================================================
 * channel 0 is swept, the seven off channels sit at voff
-vin   in_src  0 0.9
+* 0.1 to 1.7 V in 50 mV steps, each set during the hold before its track,
+* after one period at 0.1 V that refreshes the bootstrap capacitors
+vin   in_src  0 pwl(
++ 0 0.1 350n 0.1 351n 0.15 550n 0.15 551n 0.2 750n 0.2 751n 0.25
++ 950n 0.25 951n 0.3 1150n 0.3 1151n 0.35 1350n 0.35 1351n 0.4 1550n 0.4 1551n 0.45
++ 1750n 0.45 1751n 0.5 1950n 0.5 1951n 0.55 2150n 0.55 2151n 0.6 2350n 0.6 2351n 0.65
++ 2550n 0.65 2551n 0.7 2750n 0.7 2751n 0.75 2950n 0.75 2951n 0.8 3150n 0.8 3151n 0.85
++ 3350n 0.85 3351n 0.9 3550n 0.9 3551n 0.95 3750n 0.95 3751n 1.0 3950n 1.0 3951n 1.05
++ 4150n 1.05 4151n 1.1 4350n 1.1 4351n 1.15 4550n 1.15 4551n 1.2 4750n 1.2 4751n 1.25
++ 4950n 1.25 4951n 1.3 5150n 1.3 5151n 1.35 5350n 1.35 5351n 1.4 5550n 1.4 5551n 1.45
++ 5750n 1.45 5751n 1.5 5950n 1.5 5951n 1.55 6150n 1.55 6151n 1.6 6350n 1.6 6351n 1.65
++ 6550n 1.65 6551n 1.7)
 voffs off_src 0 {voff}
 rin_p0 in_src in_p0 {rsrc}
 rin_n0 in_src in_n0 {rsrc}
@@ -61,22 +76,22 @@ rin_n7 off_src in_n7 {rsrc}
 * ============================================================================
 * Multiplexer
 * ============================================================================
-xmux_p0 in_p0 mux_p en_on  vdd vss mux_switch
-xmux_p1 in_p1 mux_p en_off vdd vss mux_switch
-xmux_p2 in_p2 mux_p en_off vdd vss mux_switch
-xmux_p3 in_p3 mux_p en_off vdd vss mux_switch
-xmux_p4 in_p4 mux_p en_off vdd vss mux_switch
-xmux_p5 in_p5 mux_p en_off vdd vss mux_switch
-xmux_p6 in_p6 mux_p en_off vdd vss mux_switch
-xmux_p7 in_p7 mux_p en_off vdd vss mux_switch
-xmux_n0 in_n0 mux_n en_on  vdd vss mux_switch
-xmux_n1 in_n1 mux_n en_off vdd vss mux_switch
-xmux_n2 in_n2 mux_n en_off vdd vss mux_switch
-xmux_n3 in_n3 mux_n en_off vdd vss mux_switch
-xmux_n4 in_n4 mux_n en_off vdd vss mux_switch
-xmux_n5 in_n5 mux_n en_off vdd vss mux_switch
-xmux_n6 in_n6 mux_n en_off vdd vss mux_switch
-xmux_n7 in_n7 mux_n en_off vdd vss mux_switch
+xmux_p0 in_p0 mux_p en_on  phi2_b vdd vss mux_switch
+xmux_p1 in_p1 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p2 in_p2 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p3 in_p3 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p4 in_p4 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p5 in_p5 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p6 in_p6 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p7 in_p7 mux_p en_off phi2_b vdd vss mux_switch
+xmux_n0 in_n0 mux_n en_on  phi2_b vdd vss mux_switch
+xmux_n1 in_n1 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n2 in_n2 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n3 in_n3 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n4 in_n4 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n5 in_n5 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n6 in_n6 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n7 in_n7 mux_n en_off phi2_b vdd vss mux_switch
 * estimated mux node wire, about 300 um of metal2
 cwire_mux_p mux_p vss 45f
 cwire_mux_n mux_n vss 45f
@@ -93,53 +108,66 @@ cadc_n out_n 0 2p
 * Test currents
 * ============================================================================
 * Each current returns through the switch under test, so the voltage across
-* a switch divided by itest is its resistance. out_n is held at vcm in place
-* of the OTA and CMFB.
-itest_bot_p 0 xsampler.bot_p {itest}
-itest_bot_n 0 xsampler.bot_n {itest}
-itest_x_p   0 x_p   {itest}
-itest_x_n   0 x_n   {itest}
-itest_out_p 0 out_p {itest}
+* a switch divided by itest is its resistance. They flow from 10 to 90 ns of
+* each track, so no node is charged while its switch is open. out_n is held
+* at vcm in place of the OTA and CMFB.
+itest_bot_p 0 xsampler.bot_p pulse(0 {itest} 10n 1n 1n 80n {period})
+itest_bot_n 0 xsampler.bot_n pulse(0 {itest} 10n 1n 1n 80n {period})
+itest_x_p   0 x_p            pulse(0 {itest} 10n 1n 1n 80n {period})
+itest_x_n   0 x_n            pulse(0 {itest} 10n 1n 1n 80n {period})
+itest_out_p 0 out_p          pulse(0 {itest} 10n 1n 1n 80n {period})
 vout_n      out_n_src 0 0.9
 rout_n      out_n_src out_n {rdrive}
 
-.dc vin 0.1 1.7 0.01
+.save v(in_p0) v(in_n0) v(mux_p) v(xmux_p0.mid) v(xsampler.bot_p) v(xsampler.bot_n)
++ v(x_p) v(x_n) v(vcm) v(out_p) v(out_n)
 
 * ============================================================================
-* Sampling path
+* Resistances at the end of each track
 * ============================================================================
-.meas dc rpath_p_max max par('(v(xsampler.bot_p)-v(in_p0))/itest')
-.meas dc rpath_n_max max par('(v(xsampler.bot_n)-v(in_n0))/itest')
-.meas dc ron_max_ohm param='max(rpath_p_max, rpath_n_max)'
+* The record starts at 85 ns into the second period and is resampled every
+* period, so element k of each vector is level 0.1 + 0.05 k at 85 ns into its
+* track, 75 ns after the test currents start. The first period is left out,
+* because the bootstrap capacitors are only charged at its end.
+.control
+tran 200n 6.69u 285n 1n
+linearize
+let itest = 10e-6
+let rpath_p = (v(xsampler.bot_p) - v(in_p0))/itest
+let rpath_n = (v(xsampler.bot_n) - v(in_n0))/itest
+let rgate_in  = (v(xmux_p0.mid) - v(in_p0))/itest
+let rgate_out = (v(mux_p) - v(xmux_p0.mid))/itest
+let rs_in     = (v(xsampler.bot_p) - v(mux_p))/itest
+let levels = length(rpath_p)
+echo "levels $&levels"
+print rpath_p rpath_n rgate_in rgate_out rs_in
 
-.meas dc rgate_in_max  max par('(v(xmux_p0.mid)-v(in_p0))/itest')
-.meas dc rgate_out_max max par('(v(mux_p)-v(xmux_p0.mid))/itest')
-.meas dc rs_in_max     max par('(v(xsampler.bot_p)-v(mux_p))/itest')
-.meas dc rsw_max_ohm param='max(max(rgate_in_max, rgate_out_max), rs_in_max)'
+* sampling path, the larger of two as half their sum plus half their distance
+let ron_max_ohm = 0.5*(vecmax(rpath_p) + vecmax(rpath_n) + abs(vecmax(rpath_p) - vecmax(rpath_n)))
+let rsw_max_ohm = vecmax(rgate_in)
+let rsw_max_ohm = 0.5*(vecmax(rgate_out) + rsw_max_ohm + abs(vecmax(rgate_out) - rsw_max_ohm))
+let rsw_max_ohm = 0.5*(vecmax(rs_in) + rsw_max_ohm + abs(vecmax(rs_in) - rsw_max_ohm))
 
-* ============================================================================
-* Curvature at CM 0.3, 0.9 and 1.5 V
-* ============================================================================
-.meas dc rp01 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=0.1
-.meas dc rp03 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=0.3
-.meas dc rp05 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=0.5
-.meas dc rp07 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=0.7
-.meas dc rp09 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=0.9
-.meas dc rp11 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=1.1
-.meas dc rp13 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=1.3
-.meas dc rp15 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=1.5
-.meas dc rp17 find par('(v(xsampler.bot_p)-v(in_p0))/itest') at=1.7
-.meas dc curv_03 param='rp03 - 0.5*(rp01 + rp05)'
-.meas dc curv_09 param='rp09 - 0.5*(rp07 + rp11)'
-.meas dc curv_15 param='rp15 - 0.5*(rp13 + rp17)'
-.meas dc curv_max_ohm param='max(max(abs(curv_03), abs(curv_09)), abs(curv_15))'
+* curvature at CM 0.3, 0.9 and 1.5 V (elements 4, 16 and 28)
+let curv_03 = abs(rpath_p[4] - 0.5*(rpath_p[0] + rpath_p[8]))
+let curv_09 = abs(rpath_p[16] - 0.5*(rpath_p[12] + rpath_p[20]))
+let curv_15 = abs(rpath_p[28] - 0.5*(rpath_p[24] + rpath_p[32]))
+let curv_max_ohm = 0.5*(curv_03 + curv_09 + abs(curv_03 - curv_09))
+let curv_max_ohm = 0.5*(curv_15 + curv_max_ohm + abs(curv_15 - curv_max_ohm))
 
-* ============================================================================
-* Summing-node and output resets at 0.9 V
-* ============================================================================
-.meas dc rx_p find par('(v(x_p)-v(vcm))/itest') at=0.9
-.meas dc rx_n find par('(v(x_n)-v(vcm))/itest') at=0.9
-.meas dc ro   find par('(v(out_p)-v(out_n))/itest') at=0.9
-.meas dc rx_ohm param='max(max(rx_p, rx_n), ro)'
+* summing-node and output resets at the 0.9 V level
+let rx_p = (v(x_p)[16] - v(vcm)[16])/itest
+let rx_n = (v(x_n)[16] - v(vcm)[16])/itest
+let ro   = (v(out_p)[16] - v(out_n)[16])/itest
+let rx_ohm = 0.5*(rx_p + rx_n + abs(rx_p - rx_n))
+let rx_ohm = 0.5*(ro + rx_ohm + abs(ro - rx_ohm))
 
+echo "ron_max_ohm = $&ron_max_ohm"
+echo "rsw_max_ohm = $&rsw_max_ohm"
+echo "curv_03 = $&curv_03"
+echo "curv_09 = $&curv_09"
+echo "curv_15 = $&curv_15"
+echo "curv_max_ohm = $&curv_max_ohm"
+echo "rx_ohm = $&rx_ohm"
+.endc
 .end

@@ -10,22 +10,26 @@
 .param rdrive = 100
 .param fin    = 2.2998meg
 .param ampl   = 0.2
+.param trefresh = 100n
+.csparam refresh_s = {trefresh}
 .csparam fin_hz = {fin}
 
 * ============================================================================
-* Supplies, reference and static track phases
+* Supplies, reference and phases
 * ============================================================================
+* One hold phase refreshes the bootstrap capacitors, then the path tracks
+* for the rest of the run. S_x stays closed throughout.
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcmsrc  vcm_src 0 0.9
 rcm     vcm_src vcm {rdrive}
 
-vphi1    phi1_src    0 {vdd}
-vphi1_b  phi1_b_src  0 0
+vphi1    phi1_src    0 pwl(0 0 {trefresh} 0 {trefresh+0.5n} {vdd})
+vphi1_b  phi1_b_src  0 pwl(0 {vdd} {trefresh} {vdd} {trefresh+0.5n} 0)
 vphi1e   phi1e_src   0 {vdd}
 vphi1e_b phi1e_b_src 0 0
-vphi2    phi2_src    0 0
-vphi2_b  phi2_b_src  0 {vdd}
+vphi2    phi2_src    0 pwl(0 {vdd} {trefresh-1n} {vdd} {trefresh-0.5n} 0)
+vphi2_b  phi2_b_src  0 pwl(0 0 {trefresh-1n} 0 {trefresh-0.5n} {vdd})
 rphi1    phi1_src    phi1    {rdrive}
 rphi1_b  phi1_b_src  phi1_b  {rdrive}
 rphi1e   phi1e_src   phi1e   {rdrive}
@@ -65,22 +69,22 @@ rin_n7 idle_src in_n7 {rsrc}
 * ============================================================================
 * Multiplexer
 * ============================================================================
-xmux_p0 in_p0 mux_p en_on  vdd vss mux_switch
-xmux_p1 in_p1 mux_p en_off vdd vss mux_switch
-xmux_p2 in_p2 mux_p en_off vdd vss mux_switch
-xmux_p3 in_p3 mux_p en_off vdd vss mux_switch
-xmux_p4 in_p4 mux_p en_off vdd vss mux_switch
-xmux_p5 in_p5 mux_p en_off vdd vss mux_switch
-xmux_p6 in_p6 mux_p en_off vdd vss mux_switch
-xmux_p7 in_p7 mux_p en_off vdd vss mux_switch
-xmux_n0 in_n0 mux_n en_on  vdd vss mux_switch
-xmux_n1 in_n1 mux_n en_off vdd vss mux_switch
-xmux_n2 in_n2 mux_n en_off vdd vss mux_switch
-xmux_n3 in_n3 mux_n en_off vdd vss mux_switch
-xmux_n4 in_n4 mux_n en_off vdd vss mux_switch
-xmux_n5 in_n5 mux_n en_off vdd vss mux_switch
-xmux_n6 in_n6 mux_n en_off vdd vss mux_switch
-xmux_n7 in_n7 mux_n en_off vdd vss mux_switch
+xmux_p0 in_p0 mux_p en_on  phi2_b vdd vss mux_switch
+xmux_p1 in_p1 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p2 in_p2 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p3 in_p3 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p4 in_p4 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p5 in_p5 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p6 in_p6 mux_p en_off phi2_b vdd vss mux_switch
+xmux_p7 in_p7 mux_p en_off phi2_b vdd vss mux_switch
+xmux_n0 in_n0 mux_n en_on  phi2_b vdd vss mux_switch
+xmux_n1 in_n1 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n2 in_n2 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n3 in_n3 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n4 in_n4 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n5 in_n5 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n6 in_n6 mux_n en_off phi2_b vdd vss mux_switch
+xmux_n7 in_n7 mux_n en_off phi2_b vdd vss mux_switch
 * estimated mux node wire, as in the top netlist
 cwire_mux_p mux_p vss 45f
 cwire_mux_n mux_n vss 45f
@@ -101,14 +105,15 @@ rbias_n out_n vcm 10meg
 * ============================================================================
 * Coherent record of the voltage across Cs
 * ============================================================================
-* 1024 samples span exactly 5 input cycles after one cycle of start-up. The
+* 1024 samples span exactly 5 input cycles after the refresh and one cycle of
+* start-up. The
 * time step is capped at 0.2 ns, so the interpolation onto the sample grid
 * stays far below the harmonics (a 0.05 ns cap reads the same to 0.01 dB).
 .control
 let cycles  = 5
 let samples = 1024
 let period  = 1/fin_hz
-let tstart  = period
+let tstart  = refresh_s + period
 let tstep   = cycles*period/samples
 let tstop   = tstart + cycles*period
 echo "record cycles $&cycles"

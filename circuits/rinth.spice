@@ -16,22 +16,22 @@ xcontrol phi2 rst_n sel0 sel1 sel2 trim0 trim1 trim2 trim3 trim4 trim5
 * ----------------------------------------------------------------------------
 * Multiplexer
 * ----------------------------------------------------------------------------
-xmux_p0 in_p0 mux_p en0 vdd vss mux_switch
-xmux_p1 in_p1 mux_p en1 vdd vss mux_switch
-xmux_p2 in_p2 mux_p en2 vdd vss mux_switch
-xmux_p3 in_p3 mux_p en3 vdd vss mux_switch
-xmux_p4 in_p4 mux_p en4 vdd vss mux_switch
-xmux_p5 in_p5 mux_p en5 vdd vss mux_switch
-xmux_p6 in_p6 mux_p en6 vdd vss mux_switch
-xmux_p7 in_p7 mux_p en7 vdd vss mux_switch
-xmux_n0 in_n0 mux_n en0 vdd vss mux_switch
-xmux_n1 in_n1 mux_n en1 vdd vss mux_switch
-xmux_n2 in_n2 mux_n en2 vdd vss mux_switch
-xmux_n3 in_n3 mux_n en3 vdd vss mux_switch
-xmux_n4 in_n4 mux_n en4 vdd vss mux_switch
-xmux_n5 in_n5 mux_n en5 vdd vss mux_switch
-xmux_n6 in_n6 mux_n en6 vdd vss mux_switch
-xmux_n7 in_n7 mux_n en7 vdd vss mux_switch
+xmux_p0 in_p0 mux_p en0 p2_b vdd vss mux_switch
+xmux_p1 in_p1 mux_p en1 p2_b vdd vss mux_switch
+xmux_p2 in_p2 mux_p en2 p2_b vdd vss mux_switch
+xmux_p3 in_p3 mux_p en3 p2_b vdd vss mux_switch
+xmux_p4 in_p4 mux_p en4 p2_b vdd vss mux_switch
+xmux_p5 in_p5 mux_p en5 p2_b vdd vss mux_switch
+xmux_p6 in_p6 mux_p en6 p2_b vdd vss mux_switch
+xmux_p7 in_p7 mux_p en7 p2_b vdd vss mux_switch
+xmux_n0 in_n0 mux_n en0 p2_b vdd vss mux_switch
+xmux_n1 in_n1 mux_n en1 p2_b vdd vss mux_switch
+xmux_n2 in_n2 mux_n en2 p2_b vdd vss mux_switch
+xmux_n3 in_n3 mux_n en3 p2_b vdd vss mux_switch
+xmux_n4 in_n4 mux_n en4 p2_b vdd vss mux_switch
+xmux_n5 in_n5 mux_n en5 p2_b vdd vss mux_switch
+xmux_n6 in_n6 mux_n en6 p2_b vdd vss mux_switch
+xmux_n7 in_n7 mux_n en7 p2_b vdd vss mux_switch
 
 * ----------------------------------------------------------------------------
 * Track-and-hold core

@@ -228,3 +228,63 @@ In the clean-clone CI run of 60a0995, with KLU and 30 function samples in
 place of 10, the runs of the spec check added up to 8537 s: trim 2199 s,
 the 30 function samples 1871 s, linearity 917 s, settling 684 s, the gain
 samples 599 s, the nominal function runs 489 s and crosstalk 402 s.
+
+6. Merged fingers of the drawn blocks
+-------------------------------------
+
+Magic extracts one transistor per finger. ``make layout`` therefore takes
+the capacitance-only extraction of ``signoff extract`` (the sign-off's own
+Magic run, with the schematic's net names) and merges the fingers of each
+schematic device into one device of the schematic's width, finger count
+and ``m`` (``scripts/merge_fingers.tcl``), keeping every extracted
+capacitance and the summed junction areas and perimeters of each net. The
+OTA's 136 extracted transistors become its 17 devices and 12 shorted
+dummies. The dummies are kept because Magic can give one of them the
+diffusion area of a whole net (132 um2 of the tail). The CMFB has one
+finger for each device and keeps its 24 transistors. Every bench of
+``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` now
+simulates these netlists (``extracted`` in each block's ``[[cell]]``).
+
+The function bench at tt was run on the split fingers and then on the
+merged ones, back to back on the circuits of commit c411deb, with
+``signoff sim signoff/rinth.toml function --corner tt --samples 0 -j 1``. The deck of each run was then rerun by hand three times,
+split and merged in turn, under ``/usr/bin/time`` with ngspice's ``rusage
+all``, on a machine that other simulations shared at a load of about 4 on 8
+cores. The following table compares the two, with the OTA and CMFB
+extracted and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Fingers split
+     - Fingers merged
+   * - function error_mv
+     - 0.6012
+     - 0.6013
+   * - function cm_error_mv
+     - 0.848222
+     - 0.865268
+   * - function cm_worst_mv
+     - 2.2551
+     - 2.26218
+   * - Newton iterations of the transient
+     - 20039
+     - 20620
+   * - Accepted time points
+     - 4554
+     - 4633
+   * - User CPU of the three runs by hand
+     - 41.40, 36.14, 64.60 s
+     - 35.03, 48.29, 40.59 s
+   * - Lowest user CPU for each iteration
+     - 1.80 ms
+     - 1.70 ms
+
+The held differential values moved by at most 1 uV and the output common
+mode by at most 17 uV. Repeated runs of one deck spread from 36 to 65 s,
+far more than the change, so the timing says only that the merge saves
+about 5 % for each iteration and takes 3 % more iterations. The OTA's
+fingers are a small part of the whole circuit. The large saving is
+expected once the five undrawn blocks, with 1,674 fingers, are extracted
+and merged in the same way.

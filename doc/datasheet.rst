@@ -19,7 +19,10 @@ Cancellation, and Differential T/H Combined with Gain Stage). A 6-bit current
 DAC on the folding nodes of the OTA trims the input-referred offset in steps of
 about 0.55 mV over at least 16 mV either way.
 
-The multiplexer is made of transmission-gate T-switches. The sampling network
+The multiplexer is made of bootstrapped nfet T-switches, and the input
+switches S_in are bootstrapped nfets, so that the track path has no pfet
+and its conductance does not change over the input range; every device on
+a boosted node is a 5 V device. The sampling network
 uses bottom-plate sampling on MIM capacitors, the amplifier is a folded-cascode
 OTA with a switched-capacitor CMFB, and a constant-gm reference with a start-up
 circuit biases every block. A small register block, clocked by phi2, holds the
@@ -156,7 +159,13 @@ corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
 ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
 clean-clone CI run of commit ee44edc, which ran ``signoff run`` on
 ``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
-ended in SIGNOFF PASS on all three. Where a row adds temperatures, CMs or
+ended in SIGNOFF PASS on all three, except the rows of the track path, the
+model's cross-checks, the device voltages, the SFDR, the switch rows and
+the output CM rows, which come from ``signoff run signoff/rinth.toml`` on
+the bootstrapped track path (design notes 24 to 27). That run ended in
+SIGNOFF OPEN, with the held output CM under mismatch and the model's two
+track cross-checks pending. The plots below are still those of the CI run
+of ee44edc, on the earlier track path. Where a row adds temperatures, CMs or
 mismatch samples, the worst of them is given, with the case in parentheses.
 The source column says what was simulated: "core extracted" is the whole
 circuit with the capacitance-only extraction of the drawn OTA and CMFB and
@@ -219,9 +228,9 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - core extracted
    * - SFDR at 2.3 MHz, 1024 samples, worst of CMs 0.3, 0.9 and 1.5 V (dB)
      - 62 min
-     - 70.97 (1.5 V CM)
-     - 64.87 (0.9 V CM)
-     - 65.05 (0.3 V CM)
+     - 88.93
+     - 87.33
+     - 79.33
      - model
    * - Model gain error against the transistors (%)
      - 0.05 max
@@ -261,21 +270,21 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - bias schematic, OTA and CMFB extracted
    * - Output CM error of the first sample after reset (mV)
      - 10 max
-     - 0.85
-     - 5.25
-     - 8.06
+     - 3.52
+     - 3.74
+     - 2.40
      - core extracted
    * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
      - 15 max
-     - 2.26
-     - 5.25
-     - 11.18
+     - 3.52
+     - 3.74
+     - 6.82
      - core extracted
-   * - The same, 10 mismatch samples (mV)
+   * - The same, 10 mismatch samples (mV); missed, pending (design note 26)
      - 15 max
-     - 7.66 (sample 3)
-     - 13.40 (sample 3)
-     - 12.49 (sample 8)
+     - 14.49 (sample 3)
+     - 16.25 (sample 3)
+     - 14.59 (sample 2)
      - core extracted
    * - Trim step, input-referred (mV)
      - 0.5115 to 0.5885
@@ -310,7 +319,7 @@ control logic as kit cells) from its schematic with estimated wire loads.
    * - Largest switch on-resistance, 0.1 to 1.7 V (Ohm)
      - 200 max
      - not run
-     - 183.0
+     - 38.7
      - not run
      - schematic (sampler)
    * - S_x and S_o on-resistance at 0.9 V (Ohm)
@@ -321,28 +330,46 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - schematic (sampler)
    * - Off T-switch isolation at 2.5 MHz, 100 C (dB)
      - -80 max
-     - -125.9
-     - -127.7
-     - -120.5
+     - -139.5
+     - -139.8
+     - -135.3
      - schematic (multiplexer)
    * - Track HD2, 2.2998 MHz, +-0.2 V a side, worst CM (dB)
      - -65 max
-     - -113.0 (0.3 V CM)
-     - -106.8 (0.9 V CM)
-     - -112.8 (0.3 V CM)
+     - -118.0 (0.3 V CM)
+     - -117.6 (0.3 V CM)
+     - -118.9 (0.9 V CM)
      - schematic (multiplexer, sampler)
    * - Track HD3, the same (dB)
      - -65 max
-     - -71.3 (1.5 V CM)
-     - -70.7 (0.9 V CM)
-     - -65.6 (0.3 V CM)
+     - -99.6 (0.3 V CM)
+     - -98.4 (0.3 V CM)
+     - -98.7 (0.3 V CM)
      - schematic (multiplexer, sampler)
-   * - Model track HD3 against the transistors, largest difference over the CMs (dB)
+   * - Track, largest of HD2 to HD7, the same (dB)
+     - -65 max
+     - -99.6 (HD3, 0.3 V CM)
+     - -98.4 (HD3, 0.3 V CM)
+     - -98.7 (HD3, 0.3 V CM)
+     - schematic (multiplexer, sampler)
+   * - Model track HD3 against the transistors, largest difference over the CMs (dB); missed at ss, pending (design note 27)
      - 3 max
-     - 0.34
-     - 1.52
-     - 2.20
+     - 2.32
+     - 5.51
+     - 1.22
      - model against schematic
+   * - Model largest track harmonic against the transistors, the same (dB); missed at ss, pending
+     - 3 max
+     - 3.34
+     - 5.51
+     - 1.22
+     - model against schematic
+   * - Smallest margin of a track-path device to the kit's voltage limits, 100 C (V)
+     - 0 min
+     - not run
+     - not run
+     - 0.0094
+     - schematic (multiplexer, sampler)
    * - Self-checking logic bench failures, unknown outputs after reset
      - 0, 0
      - 0 of 1981 checks, 0
@@ -380,8 +407,10 @@ and 0 C from the same CI run, and their error from the final value with the
 
 The following plots show the model's output spectrum at 2.2998 MHz (1024
 samples at 5 MS/s, full scale) at ss, the corner of the lowest SFDR, for the
-three input CMs, from the model bench of the same CI run. At 0.9 V CM the
-largest spur is the fifth harmonic of the track path, which folds to 1.50 MHz.
+three input CMs, from the model bench of the same CI run, on the earlier
+track path with pfets. There, at 0.9 V CM, the largest spur was the fifth
+harmonic of the track path, which folds to 1.50 MHz; the bootstrapped path
+removed it (design note 24).
 
 .. image:: spectrum_0.3.png
 

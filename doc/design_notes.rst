@@ -451,3 +451,152 @@ these loads. hold_cm at ff went from 10.87 to 11.18 mV, hold_cm_mismatch at
 ss from 13.32 to 13.40 mV, and settling at ss and 0 C from 59.2 to 59.5 ns.
 Every row is still met. The block benches (ota, stability, noise, track,
 trimstep) build their own netlists and do not carry the new loads.
+
+24. Bootstrapped track path
+---------------------------
+
+The review of 56bc62c found the largest harmonic of the track path at
+-63.4 dB (HD5, ss, 0.9 V CM), from the conductance hump where the LVT nfets
+of the mux T-switch and of S_in fade and the pfets take over above about
+1 V (case M1 of ``doc/design_review.rst``). The track bench now prints HD2
+to HD7 and row ``track_hd_max`` holds the largest (-65 dB, every corner,
+CMs 0.3, 0.9 and 1.5 V). On the circuits of c411deb it read -71.31 dB at
+tt (HD3), -63.55 dB at ss and 0.9 V (HD5) and -65.64 dB at ff and 0.3 V
+(HD3) (``signoff sim signoff/rinth.toml track``, schematic).
+
+Attempt 1: the mux gates, S_in and S_sh became bootstrapped LVT nfets with
+no pfet in the path (each mux series gate 30/0.15 in six fingers, S_in
+40/0.15, S_sh 10/0.15), each with a 0.5 pF MIM bootstrap capacitor
+refreshed while the path holds. The mux opens 4 ns after S_in (its track
+input is the complement of phi2), so its turn-off never reaches the
+plates. Every corner and CM read -82.2 dB or lower (worst HD3, ff,
+0.3 V), but devices on the boosted nodes exceeded the kit's 1.95 V at ff
+(note 25).
+
+Attempt 2: 5 V devices on every boosted node and a bottom-plate hold
+released by the gate itself (note 25). The worst largest harmonic rose to
+-86.0 dB (HD3, ff, 0.3 V), and at tt and 0.9 V the HD3 was -88.6 dB with
+HD5 -94.0 and HD7 -97.4 dB, a series that the model did not show. The
+5 V nfet gated by phi1 in the hold of S_in sat next to the bootstrap
+bottom plate, so on the mux node while S_in tracked, and its channel
+turned on and off as the level crossed about 0.9 V: without the hold
+devices a copy of the deck gave -111.9 dB. The hold pair is now the other
+way round, with the gate-detect nfet (off while tracking) next to the
+plate, which gave -112.4 dB at tt and 0.9 V.
+
+Attempt 3: at ff, 100 C and 0.3 V CM the HD3 was still -86.1 dB with
+HD5 -100.9 dB. With 0.5 pF the boost at the lowest inputs is about 1.4 V
+at ff, so the top plate sits about 0.4 V below vdd, and the 5 V pfet that
+charges it, whose gate is the gate node, starts to conduct. The bootstrap
+capacitors of the mux and of S_in are now 1 pF (14.14 um square), which
+gave -98.7 dB there.
+
+With these circuits the worst largest harmonic is -98.38 dB (HD3, ss,
+0.3 V CM), 30 dB inside the row. The largest harmonic by corner and CM,
+before (circuits of c411deb, largest harmonic -71.31 dB at tt and the
+figures of the review at ss and ff) and after (``signoff run
+signoff/rinth.toml`` on the circuits of this commit, schematic, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CM
+     - tt after
+     - ss after
+     - ff after
+   * - 0.3 V
+     - -99.55 (HD3)
+     - -98.38 (HD3)
+     - -98.72 (HD3)
+   * - 0.9 V
+     - -118.7 (HD2)
+     - -112.8 (HD3)
+     - -111.4 (HD3)
+   * - 1.5 V
+     - -115.5 (HD3)
+     - -113.8 (HD3)
+     - -112.0 (HD3)
+
+Before, the worst was -63.55 dB (HD5, ss, 0.9 V), -65.64 dB at ff and
+0.3 V (HD3) and -71.31 dB at tt (HD3). The model's SFDR is now 88.9, 87.3
+and 79.3 dB at tt, ss and ff (70.97, 64.87 and 65.05 dB before).
+
+26. Shunting switch and the held output CM
+------------------------------------------
+
+A bootstrapped S_sh takes the charge for its gate node from the plates,
+through its capacitor and the switch that joins its bottom plate to them.
+With the bottom plate held at vss until the gate was up (note 25), that
+switch and the hold conducted together for a moment, and the joined level
+of the plates fell 47, 86 and 101 mV below the tracked CM at 0.3, 0.9 and
+1.5 V (ff; a copy of the function deck with the plates saved). The held
+output CM under mismatch read 23.05 mV at ff (sample 2) and 15.77 mV at ss
+(sample 8) against the 15 mV row (``function``, 10 samples). Joining the
+bottom plate at once, as in attempt 1, made the bootstrap collapse at
++0.35 V: the top plate rose above vdd before the gate, its 5 V pfet
+returned the charge to vdd, and the gain deck held 0.084 V instead of
+0.70 V. A stronger gate-detect inverter and a standard-Vt joining switch
+left -23 to -64 mV and 19.7 mV at ff. Sixteen more tail replicas in the
+bias changed nothing (19.6 mV), so the spread did not come from there.
+
+S_sh is off while the plates track, so it needs no boost: it is now a
+10/0.15 LVT nfet beside a 10/0.15 pfet, whose channel charges move the
+joined level in opposite directions as the CM changes. The differential
+error spread under mismatch fell back from 3.7 to 2.4 mV (sigma, ff).
+The plate compensation is now 4.75 um a side (3.5 um before), which lifts
+the amplifier input CM in hold by 27 to 46 mV at tt and 30 to 56 mV at ff
+(plates saved in a copy of the function deck) and lowers the held output
+CM at ff, where it is highest: ``hold_cm`` now reads 3.52, 3.74 and 6.82 mV
+at tt, ss and ff (``signoff run``; 2.26, 5.25 and 11.18 mV before).
+
+Under mismatch the row still misses: 14.49, 16.25 and 14.59 mV at tt, ss
+and ff. The landed circuits of c411deb, run with the same merged OTA and
+CMFB netlists, read 17.13 mV at ff (5.96 to 12.49 mV, sigma 2.42, while the
+extracted fingers drew their mismatch one by one). The merged netlists give
+each device the schematic's draw, and under them the output CM spread is
+about 3.2 to 4.4 mV (sigma) whatever the track path. More replicas in the
+bias do not reach it: 32 tail copies left ff at 19.58 mV, and 8 vbcm copies
+moved the miss from ss to ff (12.51 and 16.33 mV); the bias is unchanged.
+The row stays pending until the CMFB loop has more gain.
+
+27. Model of the bootstrapped path
+----------------------------------
+
+The model first took the path's resistances from an AC run of the held path
+at each level with each gate at the boost that a refresh at that level
+leaves (``benches/model_boost.spice``). Its track HD3 then differed from the
+transistors by 12.05 dB at tt (0.9 V CM: -97.5 against -88.6 dB, before
+the hold pair of S_in was turned round; note 24), and by 10.99 dB after
+(1.5 V CM: -102.7 against -113.6 dB). A probe of the transistor track deck
+showed why: a gate refreshed once follows its side with a slope of -0.046
+V/V (mux, tt, 0.9 V CM), while the boost of a refresh at each level falls
+with -0.10 V/V. The gate follows its side through the bootstrap capacitor
+and shares each move with the fixed capacitance of the gate node.
+
+Each path row now also holds, per side, the boost of each switch after a
+refresh at the level, the share of a move that its gate does not follow
+(from the real part of the gate's response when the input, mux node and
+plate move together in the AC run), and the change of its conductance per
+volt of gate drive (from the same AC run with every boost 20 mV higher). In
+track the model refreshes each gate at the level where the phase starts,
+moves it by the integral of the follow share, and corrects the table
+conductance by the slope times the gate's distance from the table's boost.
+The model's track record starts at the phase of the sine at which the
+transistor deck ends its refresh (100 ns). A hand-edited copy of the model
+bench, refreshed at the deck's level for each CM, gave -98.92, -112.75 and
+-114.12 dB against -98.87, -112.41 and -113.64 dB (tt). With 0.5 pF
+bootstrap capacitors the model read -79.8 dB at ff and 0.3 V CM against
+-86.1 dB: its path tables, with no change of the gate at all, already gave
+-80.7 dB there, where the top-plate pfet conducts (note 24). With 1 pF the
+same comparison is -98.62 against -98.70 dB.
+
+In ``signoff run`` the HD3 cross-check reads 2.32, 5.51 and 1.22 dB at tt,
+ss and ff and the largest-harmonic one 3.34, 5.51 and 1.22 dB. At 0.3 V CM,
+where the harmonics are largest (about -99 dB), model and transistors agree
+within 0.7 dB at every corner. At 0.9 and 1.5 V both are near -112 to
+-122 dB, and at ss the model is 4.6 and 5.5 dB below the transistors. A
+tighter time step (0.05 ns) and reltol of 1e-5 moved the transistor figure
+at ss and 0.9 V by 0.7 dB, and a 5 V pfet of twice the width between top
+plate and gate by 0.3 dB, so neither the deck nor the gate's lag sets it.
+Without the conductance slope the model reads -114.9 dB there. Both rows
+stay pending with these three attempts.

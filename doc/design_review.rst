@@ -255,12 +255,15 @@ or test that covers it. Figures are schematic unless marked extracted.
        and a symmetric slip leaves SFDR above 62 dB.
      - Serious
      - The model's path tables are per side. The second circuit fault,
-       ``tests/faults/s_in_narrow_p.patch``, draws S_in of the positive
-       side at about a quarter of its width. The model bench then gives an
-       HD2 of -51.1 dB at ss and 0.9 V CM (SFDR 51.1 dB), and 64.0 and
-       65.8 dB at tt and ff (model bench on a patched copy, schematic path).
-     - ``[[fault]]`` ``s_in_narrow_p`` of ``signoff/rinth.toml``, aimed at
-       ``spec:sfdr``.
+       ``tests/faults/s_in_unboosted_p.patch``, puts the gate of the
+       positive side's S_in on phi1 instead of its bootstrapped gate node.
+       The model bench then gives an SFDR of 27.5 dB at tt (model bench on a
+       patched copy, schematic path). It replaced a fault that drew the
+       positive S_in at a quarter of its width, which read 51.1 dB at ss
+       on the path with pfets; a bootstrapped S_in of a quarter width is
+       still about 100 Ohm, and that slip was not run on the new path.
+     - ``[[fault]]`` ``s_in_unboosted_p`` of ``signoff/rinth.toml``, aimed
+       at ``spec:sfdr``.
    * - L3
      - The MIM generator has its bottom plate on met3 and reaches the top
        plate only through met4. Hanging cmc on the met3 plates reverses the
@@ -315,3 +318,114 @@ or test that covers it. Figures are schematic unless marked extracted.
        of 1981.
      - Row ``logic_bench``; ``[[fault]]`` ``decode_off_by_one`` of
        ``signoff/rinth.toml``; ``tests/logic_test.tcl``.
+
+3. Review of the rest of the core and of the macro plan
+--------------------------------------------------------
+
+Section 8 of the plan (the rest of the core drawn, and the macro) was
+reviewed against the specification, the plan and the landed project with
+short decks on copies of its blocks (cases M1 to M10). Figures are
+schematic unless marked extracted. M1 and M2 are built; M3 to M10 are
+open, each to be built with the part of the plan that it concerns (the
+drawing of the sampler and multiplexer switch, the macro and its flow),
+and nothing covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The track path's largest harmonic was HD5 (-63.4 dB at ss and
+       0.9 V CM, from the conductance hump where the nfets faded and the
+       pfets took over above about 1 V), and the rows judged HD2 and HD3
+       only, so the model's SFDR rested on a harmonic that nothing compared
+       with the transistors.
+     - Serious
+     - The track bench prints HD2 to HD7 and the largest of them, held by
+       row ``track_hd_max``. The multiplexer switch and the input switches
+       are bootstrapped LVT nfets with no pfet left in the track path, every
+       device on a boosted node is a 5 V device, and the shunting switch,
+       which is off while the plates track, is a small CMOS switch (design
+       notes 24 to 26). The model takes the boost, the gate follow and the
+       conductance slope of each switch per level (note 27) and is compared
+       with the transistors on the largest harmonic.
+     - Rows ``track_hd2``, ``track_hd3``, ``track_hd_max``,
+       ``model_track_hd3``, ``model_track_hd_max``, ``sfdr`` and
+       ``track_device_voltage`` of ``signoff/rinth.toml``.
+   * - M2
+     - Magic extracts one device per finger, so simulating the drawn
+       blocks as extracted would take the whole-circuit benches far past
+       the CI budget.
+     - Serious
+     - ``make layout`` merges the fingers of each schematic device of the
+       extracted netlist into one device of the schematic's size, keeping
+       every extracted capacitance (``scripts/merge_fingers.tcl``), and
+       every configuration simulates the merged netlists through
+       ``extracted``. The function bench's CPU time before and after is in
+       ``doc/cpu_time.rst`` section 6.
+     - ``tests/merge_fingers_test.tcl``; rows ``gbw`` of
+       ``signoff/ota.toml`` and ``cm_error`` of ``signoff/cmfb.toml`` on
+       the merged netlists.
+   * - M3
+     - The macro's LVS cannot match, because the flow inserts port and
+       clock buffers that the separately synthesised control netlist
+       lacks.
+     - Serious
+     - Open. The control netlist is to come from the flow's final
+       netlist, with the flow run in the build step before the layouts.
+     - Not covered yet.
+   * - M4
+     - A macro judged on differential rows alone misses coupling into the
+       common-mode loop: 1 fF from a phase line to cmc moves the CMFB row
+       by 2 to 4 mV.
+     - Serious
+     - Open. The macro is also to hold the first-sample and worst held CM
+       rows at ss and ff, with no clock or logic line beside cmc, vbp,
+       vbtail, trim_p, trim_n or the summing nodes.
+     - Not covered yet.
+   * - M5
+     - The sampler's charge-ratio row could not be measured as worded (a
+       deck built as worded read 1.3e-11), and five of the six budgets of
+       section 8 were below the landed figures.
+     - Serious
+     - Open. The ratio is to be measured in two switch states and said to
+       check the capacitor ratio only; the budgets are to be restated
+       against the landed circuit.
+     - Not covered yet.
+   * - M6
+     - No locked corner files existed for the new configurations.
+     - Minor
+     - The locked corner files of the sampler, multiplexer switch, bias,
+       trim DAC, clock driver and macro are copied into ``signoff/``.
+     - ``signoff lock``.
+   * - M7
+     - The off isolation of one extracted switch (-120.5 dB) cannot reach
+       -80 dB, so it cannot make a row.
+     - Minor
+     - Open. The switch's row is to be the track deck's largest harmonic
+       with the extracted switch.
+     - Not covered yet.
+   * - M8
+     - A skew row misses the delay difference between the phi1e and phi1
+       chains (0.56 against 0.40 ns at ss).
+     - Minor
+     - Open. The row is to be the smallest gap between the phases at the
+       switch gates.
+     - Not covered yet.
+   * - M9
+     - A met5 grid over the MIM array adds about 100 fF to each summing
+       node and couples supply noise into it.
+     - Minor
+     - Open. No metal is to run over the array or the summing nodes.
+     - Not covered yet.
+   * - M10
+     - The flow's constraints load every output with 0.05 pF, while an
+       enable drives about 0.7 pF of switch gates.
+     - Minor
+     - Open. The constraints are to carry the real loads.
+     - Not covered yet.

@@ -24,6 +24,11 @@ module bench;
     localparam real TRACK_FREQ    = 2.2998e6;
     localparam real TRACK_SPACING = TRACK_CYCLES / (TRACK_SAMPLES * TRACK_FREQ) * 1e9;
     localparam real STEP          = TRACK_SPACING / 8.0;
+    // The transistor track deck refreshes the bootstraps until 100 ns and
+    // then tracks, so the model starts its track phase at the phase that
+    // the sine has there, and each side's gates take their boost at the
+    // same level.
+    localparam real TRACK_REFRESH = 100.0;
     real step;
 
     real        in_p [0:7];
@@ -55,8 +60,11 @@ module bench;
     logic sine_on;
     initial sine_on = 1'b0;
 
+    real shift_ns;
+    initial shift_ns = 0.0;
+
     function automatic real sine(input real time_ns);
-        return amplitude * $sin(2.0 * PI * frequency * time_ns * 1e-9);
+        return amplitude * $sin(2.0 * PI * frequency * (time_ns + shift_ns) * 1e-9);
     endfunction
 
     always @(posedge phi1) begin : follow
@@ -142,6 +150,7 @@ module bench;
         // continuous track, plate difference on a grid of 8 model steps
         end else if (mode == "track") begin
             frequency = TRACK_FREQ;
+            shift_ns = TRACK_REFRESH - $realtime;
             sine_on = 1'b1;
             drive(sine($realtime));
             phi1  = 1'b1;

@@ -48,6 +48,18 @@ module rinth_model #(
     real    i_input [0:2*ROWS-1];
     real    i_mux   [0:2*ROWS-1];
     real    i_plate [0:2*ROWS-1];
+    // bootstrapped gates: boost after a refresh at the level, the share of a
+    // move of the side that the gate does not follow, and the change of
+    // each switch conductance per volt of gate drive
+    real    b_mux   [0:2*ROWS-1];
+    real    b_in    [0:2*ROWS-1];
+    real    k_mux   [0:2*ROWS-1];
+    real    k_in    [0:2*ROWS-1];
+    real    s_mux   [0:2*ROWS-1];
+    real    s_in    [0:2*ROWS-1];
+    // running integrals of k_mux and k_in over the level, from the first row
+    real    kc_mux  [0:2*ROWS-1];
+    real    kc_in   [0:2*ROWS-1];
 
     // summing-node difference against output difference, offset removed
     integer gain_rows;
@@ -67,14 +79,18 @@ module rinth_model #(
 
     task automatic read_path(input integer fd, input integer side, input integer rows);
         integer k, count;
-        real level, rm, ri, ci, cm, cpl, li, lm, lp;
+        real level, rm, ri, ci, cm, cpl, li, lm, lp, bm, bi, km, ki, sm, si;
         if (side == 0) path_rows = rows;
         else if (rows != path_rows) fail("path_p and path_n differ in length");
         if (rows < 3 || rows > ROWS) fail("path table length out of range");
         for (k = 0; k < rows; k = k + 1) begin
-            count = $fscanf(fd, "%f %f %f %f %f %f %f %f %f", level, rm, ri, ci, cm, cpl, li, lm, lp);
-            if (count != 9) fail("short path row");
-            if (rm <= 0 || ri <= 0 || ci <= 0 || cm <= 0 || cpl <= 0) fail("path row not positive");
+            count = $fscanf(fd, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f %f",
+                            level, rm, ri, ci, cm, cpl, li, lm, lp, bm, bi, km, ki, sm, si);
+            if (count != 15) fail("short path row");
+            if (rm <= 0 || ri <= 0 || ci <= 0 || cm <= 0 || cpl <= 0 || bm <= 0 || bi <= 0)
+                fail("path row not positive");
+            if (km < 0 || ki < 0 || km > 0.5 || ki > 0.5 || sm < 0 || si < 0)
+                fail("path row with a gate follow or conductance slope out of range");
             if (k == 0) path_start = level;
             if (k == 1) path_pitch = level - path_start;
             if (k > 1 && (level - path_start - k * path_pitch > 1e-6 || level - path_start - k * path_pitch < -1e-6))
@@ -87,6 +103,19 @@ module rinth_model #(
             i_input[side*ROWS + k] = li;
             i_mux[side*ROWS + k]   = lm;
             i_plate[side*ROWS + k] = lp;
+            b_mux[side*ROWS + k]   = bm;
+            b_in[side*ROWS + k]    = bi;
+            k_mux[side*ROWS + k]   = km;
+            k_in[side*ROWS + k]    = ki;
+            s_mux[side*ROWS + k]   = sm;
+            s_in[side*ROWS + k]    = si;
+            if (k == 0) begin
+                kc_mux[side*ROWS] = 0.0;
+                kc_in[side*ROWS]  = 0.0;
+            end else begin
+                kc_mux[side*ROWS + k] = kc_mux[side*ROWS + k-1] + 0.5 * (k_mux[side*ROWS + k-1] + km) * path_pitch;
+                kc_in[side*ROWS + k]  = kc_in[side*ROWS + k-1] + 0.5 * (k_in[side*ROWS + k-1] + ki) * path_pitch;
+            end
         end
     endtask
 
@@ -196,7 +225,15 @@ module rinth_model #(
     // Second-order backward differences, with the capacitances,
     // resistances and leakages taken at the last step, give one
     // tridiagonal solve per step.
+    // R_mux and R_in are the tables' values at the level, where each gate
+    // sits at the boost B(V) of a refresh at that level. A bootstrapped gate
+    // is refreshed once, at the level v0 of its side when the track phase
+    // starts, and then follows the side less K(V) times the move, so
+    //   Vg = B(v0) - integral of K from v0 to v  (v = a for the mux, b for S_in)
+    //   1/R = 1/R(b) + S(b) (Vg - B(b))          (S = conductance per volt)
     real node_a [0:1], node_b [0:1], node_c [0:1];
+    real start_a [0:1], start_b [0:1];
+    real drive_mux [0:1], drive_in [0:1];
     real last_a [0:1], last_b [0:1], last_c [0:1];
     real sampled [0:1];
     integer channel;
@@ -213,6 +250,46 @@ module rinth_model #(
         end
     endtask
 
+    // table value of side at a level; tables R_MUX to S_IN
+    localparam integer R_MUX = 0, R_IN = 1, B_MUX = 2, B_IN = 3, K_MUX = 4, K_IN = 5, S_MUX = 6, S_IN = 7,
+                     KC_MUX = 8, KC_IN = 9;
+
+    function automatic real at_level(input integer which, input integer side, input real level);
+        integer index;
+        real position, weight, low, high;
+        position = (level - path_start) / path_pitch;
+        if (position < 0) position = 0;
+        if (position > path_rows - 1.000001) position = path_rows - 1.000001;
+        index  = $rtoi(position) + side * ROWS;
+        weight = position - $rtoi(position);
+        case (which)
+            R_MUX: begin low = r_mux[index]; high = r_mux[index+1]; end
+            R_IN:  begin low = r_in[index];  high = r_in[index+1];  end
+            B_MUX: begin low = b_mux[index]; high = b_mux[index+1]; end
+            B_IN:  begin low = b_in[index];  high = b_in[index+1];  end
+            K_MUX: begin low = k_mux[index]; high = k_mux[index+1]; end
+            K_IN:  begin low = k_in[index];  high = k_in[index+1];  end
+            S_MUX: begin low = s_mux[index]; high = s_mux[index+1]; end
+            S_IN:  begin low = s_in[index];  high = s_in[index+1];  end
+            KC_MUX: begin low = kc_mux[index]; high = kc_mux[index+1]; end
+            default: begin low = kc_in[index]; high = kc_in[index+1]; end
+        endcase
+        return pick(low, high, weight);
+    endfunction
+
+    // Conductance of the mux switch (mux = 1) or S_in at mux-node level b,
+    // its gate refreshed to drive above its side at level start, the side
+    // now at level v.
+    function automatic real conductance(input integer side, input logic mux,
+                                        input real b, input real v, input real start, input real drive);
+        real g_table, gate, g;
+        g_table = 1.0 / at_level(mux ? R_MUX : R_IN, side, b);
+        gate = drive - (at_level(mux ? KC_MUX : KC_IN, side, v) - at_level(mux ? KC_MUX : KC_IN, side, start));
+        g = g_table + at_level(mux ? S_MUX : S_IN, side, b) * (gate - at_level(mux ? B_MUX : B_IN, side, b));
+        if (g < 0.1 * g_table) g = 0.1 * g_table;
+        return g;
+    endfunction
+
     task automatic step_side(input integer side, input real source, input logic connected);
         integer ka, kb, kc, base;
         real wa, wb, wc, ca, cb, cc, g_src, g1, g2, alpha, ha, hb, hc;
@@ -228,8 +305,8 @@ module rinth_model #(
         cb = pick(c_mux[kb], c_mux[kb+1], wb);
         cc = pick(c_plate[kc], c_plate[kc+1], wc);
         g_src = connected ? 1.0 / rsrc : 0.0;
-        g1 = connected ? 1.0 / pick(r_mux[kb], r_mux[kb+1], wb) : 0.0;
-        g2 = 1.0 / pick(r_in[kb], r_in[kb+1], wb);
+        g1 = connected ? conductance(side, 1'b1, node_b[side], node_a[side], start_a[side], drive_mux[side]) : 0.0;
+        g2 = conductance(side, 1'b0, node_b[side], node_b[side], start_b[side], drive_in[side]);
         if (first_step) begin
             alpha = 1.0 / (step_ns * 1e-9);
             ha = node_a[side] * alpha;
@@ -288,6 +365,12 @@ module rinth_model #(
         node_a[1] = level_n;
         node_b[0] = level_p;
         node_b[1] = level_n;
+        for (side = 0; side < 2; side = side + 1) begin
+            start_a[side]   = node_a[side];
+            start_b[side]   = node_b[side];
+            drive_mux[side] = at_level(B_MUX, side, start_a[side]);
+            drive_in[side]  = at_level(B_IN, side, start_b[side]);
+        end
         first_step = 1'b1;
         tracking = 1'b1;
         do begin

@@ -362,6 +362,8 @@ proc model_hold::static_deck {found} {
 # keeps 10 Gohm to its output for the differential operating point, which
 # draws 45 pA at full swing, 0.03 uV at the OTA input. With 10 Gohm to cmc
 # as well, leakage left the output common mode 95 mV high at ff and 100 C.
+# The bootstrap capacitors' DC paths become 10 Mohm resistors for the same
+# reason.
 proc model_hold::open_core {folder} {
     set text [measure::read_file [file join $hold_bench::root benches hold_state.spice]]
     set count 0
@@ -370,6 +372,12 @@ proc model_hold::open_core {folder} {
     }
     if {$count != 3} {
         error "model_hold: found $count of the three DC-path inductors in hold_state.spice"
+    }
+
+    # the bootstrap charges are held through 10 Mohm instead, open above 1 MHz
+    set boosts [regsub -all -line {^l(boost_\w+)([ \t]+\S+[ \t]+\S+[ \t]+)1T[ \t]*$} $text {r\1\210Meg} text]
+    if {$boosts != 5} {
+        error "model_hold: found $boosts of the five bootstrap DC paths in hold_state.spice"
     }
     append text "bcm_p 0 x_p i = '1u*(0.5*(v(out_p) + v(out_n)) - 0.5*(v(x_p) + v(x_n)))'\n"
     append text "bcm_n 0 x_n i = '1u*(0.5*(v(out_p) + v(out_n)) - 0.5*(v(x_p) + v(x_n)))'\n"

@@ -95,9 +95,9 @@ proc model_sample::run {hold} {
     foreach value [list [expr {-$level}] $level] {
         spice_pipe::command $session "alterparam vlevel = $value"
         spice_pipe::command $session "reset"
-        spice_pipe::command $session "tran 0.05n 95.5n"
+        spice_pipe::command $session "tran 0.05n 295.5n"
         set row {}
-        foreach {node time} {xsampler.bot_p 93.5n xsampler.bot_n 93.5n x_p 95.2n x_n 95.2n xsampler.bot_p 95.2n xsampler.bot_n 95.2n} {
+        foreach {node time} {xsampler.bot_p 293.5n xsampler.bot_n 293.5n x_p 295.2n x_n 295.2n xsampler.bot_p 295.2n xsampler.bot_n 295.2n} {
             set reply [spice_pipe::command $session "meas tran level find v($node) at=$time"]
             lappend row [spice_pipe::value $reply level]
         }

@@ -37,6 +37,47 @@ fails "path, two drives" {model_path::node_values [lrange $columns 0 1] $frequen
 fails "path, garbled current" {model_path::node_values [lreplace $columns 2 2 {0 0 x 0 0 0}] $frequency}
 
 # ----------------------------------------------------------------------------
+# Bootstrap boosts
+# ----------------------------------------------------------------------------
+# Three levels of two 200 ns periods each, read 190 ns into the second
+# period of each (390, 790 and 1190 ns), half way between two records.
+set levels {0.00 0.90 1.80}
+truth "boost source, steps" [expr {[model_path::level_source $levels 200e-9 2] eq
+    "vlevel level_src 0 pwl(0 0.00 1.0000e-08 0.00 1.1000e-08 0.00 4.1000e-07 0.00 4.1100e-07 0.90 8.1000e-07 0.90 8.1100e-07 1.80)"}] \
+    [model_path::level_source $levels 200e-9 2]
+
+proc boost_case {name} {
+    global root
+    return [measure::read_file [file join $root tests cases $name]]
+}
+set table [model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 1.8]
+foreach {name expected} {mux_p {1.585 1.530 1.490} mux_n {1.580 1.530 1.480} in_p {1.570 1.520 1.470}
+    in_n {1.560 1.510 1.460}} {
+    foreach value [dict get $table $name] level $levels answer $expected {
+        near "boost, $name at $level V" $value $answer 1e-9
+    }
+}
+fails "boost, record ends early" {model_path::boost_table [boost_case boost_record_short.txt] $levels 200e-9 2 190e-9 1.8}
+fails "boost, garbled value" {model_path::boost_table [boost_case boost_record_garbled.txt] $levels 200e-9 2 190e-9 1.8}
+fails "boost, missing column" {model_path::boost_table [boost_case boost_record_columns.txt] $levels 200e-9 2 190e-9 1.8}
+fails "boost, time backwards" {model_path::boost_table [boost_case boost_record_backwards.txt] $levels 200e-9 2 190e-9 1.8}
+fails "boost, below half the supply" {model_path::boost_table [boost_case boost_record_low.txt] $levels 200e-9 2 190e-9 1.8}
+fails "boost, half of a 3 V supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 3.0}
+fails "boost, above the supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 1.5}
+fails "boost, garbled supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 x}
+fails "boost, empty record" {model_path::boost_table "" $levels 200e-9 2 190e-9 1.8}
+
+near "boost slope, 1 mS over 20 mV" [model_path::boost_slope mux 0.9 100.0 [expr {1.0 / 0.011}] 0.02] 0.05 1e-9
+near "boost slope, gate without boost" [model_path::boost_slope in 0.9 100.0 100.00001 0.02] 0.0 1e-12
+fails "boost slope, conductance falls" {model_path::boost_slope in 0.9 100.0 [expr {1.0 / 0.009}] 0.02}
+fails "boost slope, garbled resistance" {model_path::boost_slope in 0.9 x 100.0 0.02}
+near "gate, at its boost" [model_path::check_gate mux_p 0.9 1.5342 1.5351] 1.5342 1e-12
+fails "gate, left floating low" {model_path::check_gate mux_p 0.9 0.0123 1.5351}
+fails "gate, above its boost" {model_path::check_gate in_n 0.9 1.5451 1.5351}
+fails "gate, below its boost" {model_path::check_gate in_n 0.9 1.5251 1.5351}
+fails "gate, garbled reading" {model_path::check_gate in_n 0.9 nan 1.5351}
+
+# ----------------------------------------------------------------------------
 # Sampling gain
 # ----------------------------------------------------------------------------
 # Islands of 2 + 0.25 + 1 pF. At +-0.35 V the plates read +-0.35 V, and S_x
@@ -164,6 +205,36 @@ set figures [model_figures::spectrum $values 29]
 truth "model, linear SFDR" [expr {[dict get $figures sfdr_db] > 120}] "SFDR [dict get $figures sfdr_db] dB"
 near "model, held amplitude" [expr {[lindex [dict get $figures amplitudes] 29] / (2 * 0.4 / 1.00325)}] 1.0 0.002
 
+# Bootstrapped gates. A gate that follows its side fully (follow 0) keeps
+# the boost of its refresh, so with a constant boost the slope of the
+# conductance changes nothing.
+proc path_columns {text boost follow slope} {
+    regsub -all -line {^([0-9.]+( \S+){8}) \S+ \S+ \S+ \S+ \S+ \S+$} $text "\\1 $boost $boost $follow $follow $slope $slope"
+}
+proc track_record {name text} {
+    set record [model_run $name [write_case $name.par $text] {+mode=track +vicm=0.9}]
+    return [lmap row [model_figures::read_record $record 1 1024] {lindex $row 0}]
+}
+set text [measure::read_file $linear]
+set plain [track_record track_plain $text]
+set sloped [track_record track_sloped [path_columns $text 1.2 0 0.01]]
+set largest 0.0
+foreach a $plain b $sloped {
+    set largest [expr {max($largest, abs($a - $b))}]
+}
+truth "model, full follow changes nothing" [expr {$largest < 1e-12}] "largest difference $largest V"
+# A gate that falls behind its side makes the conductance depend on the
+# level, which the linear path lacks. The two sides move in opposite
+# directions, so the term of the first order in the shortfall cancels in
+# the difference, and the largest harmonic grows with its square. The
+# sides are refreshed at different levels, which leaves the second
+# harmonic largest.
+set behind [model_figures::spectrum [track_record track_behind [path_columns $text 1.2 0.1 0.01]] 5]
+set further [model_figures::spectrum [track_record track_further [path_columns $text 1.2 0.2 0.01]] 5]
+truth "model, gate behind its side distorts" [expr {[dict get $behind hd_max_db] > -120}] "largest harmonic [dict get $behind hd_max_db] dB"
+truth "model, gate behind, second harmonic largest" [expr {[dict get $behind hd_max_order] == 2}] "order [dict get $behind hd_max_order]"
+near "model, twice as far behind, 12 dB more" [expr {[dict get $further hd_max_db] - [dict get $behind hd_max_db]}] 12.04 0.5
+
 # ----------------------------------------------------------------------------
 # Broken parameter files
 # ----------------------------------------------------------------------------
@@ -175,5 +246,9 @@ fails "model, garbled value" {model_run garbled $garbled {+mode=gain}}
 set uneven [write_case uneven.par [regsub -line {^0\.10 } $text "0.11 "]]
 fails "model, uneven levels" {model_run uneven $uneven {+mode=gain}}
 fails "model, no file" {model_run none [file join $folder none.par] {+mode=gain}}
+set nine [write_case nine.par [regsub -all -line { \S+ \S+ \S+ \S+ \S+ \S+$} $text ""]]
+fails "model, path rows without the gate columns" {model_run nine $nine {+mode=gain}}
+set astray [write_case astray.par [path_columns $text 1.2 0.9 0.01]]
+fails "model, gate follow of 0.9" {model_run astray $astray {+mode=gain}}
 
 summary model

@@ -3,7 +3,8 @@
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
 set scripts {measure_test.tcl loop_test.tcl railed_test.tcl trim_test.tcl hold_bench_test.tcl spectrum_test.tcl
-    model_test.tcl model_hold_test.tcl flow_test.tcl logic_test.tcl plots_test.tcl}
+    model_test.tcl model_hold_test.tcl flow_test.tcl logic_test.tcl plots_test.tcl merge_fingers_test.tcl
+    device_voltage_test.tcl}
 if {[llength $argv]} {
     set scripts $argv
 }

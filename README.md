@@ -32,52 +32,58 @@ is `circuits/rinth.spice`.
 
 The OTA and the CMFB are drawn (`layout/`, pictures in `doc/ota_layout.png`
 and `doc/cmfb_layout.png`), DRC-clean and LVS-matched, and every
-whole-circuit bench simulates their capacitance-only extraction. Every other
+whole-circuit bench simulates their capacitance-only extraction with the
+fingers of each device merged into the schematic's device. Every other
 block (mux switches, sampler, bias, trim DAC, clock driver, and the control
 logic as kit cells) is simulated from its schematic with estimated wire
-loads. The SFDR comes from the real-number model (`model/rinth.sv`) with the
-block parameters of each corner. The figures below are those of
-`build/signoff/rinth/spec/table.md` from `signoff run signoff/rinth.toml` in
-the clean-clone CI run of commit ee44edc, which ended in SIGNOFF PASS for
-`signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml`. "Worst" is
-over the corners that the row names (tt; ss at 1.71 V; ff at 1.89 V; with the
-temperatures that the row adds) and over its mismatch samples. The datasheet
-(`doc/datasheet.rst`) gives every figure at each corner.
+loads. The mux switches and the input switches S_in are bootstrapped LVT
+nfets with 5 V devices on the boosted nodes (`doc/design_notes.rst`, notes
+24 to 27). The SFDR comes from the real-number model (`model/rinth.sv`)
+with the block parameters of each corner. The figures below are those of
+`build/signoff/rinth/spec/table.md` from `signoff run signoff/rinth.toml`
+on the circuits of this commit, which ended in SIGNOFF OPEN: the three
+missed rows stand in `signoff/pending`. "Worst" is over the corners that
+the row names (tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that
+the row adds) and over its mismatch samples. The datasheet
+(`doc/datasheet.rst`) gives figures at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.601 mV | tt | met |
-| function: the same at every corner | ≤ 16 mV | 1.160 mV | ff | met |
-| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | +0.288 mV | ss, sample 10 | met |
-| gain_error (extracted OTA and CMFB) | ±0.5 % | −0.044 % | ss | met |
-| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0269 % | ff, 1.5 V CM | met |
-| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 59.5 ns | ss, 0 C | met |
-| crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.4 dB | ff, 100 C | met |
-| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 64.87 dB | ss, 0.9 V CM | met |
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.726 mV | tt | met |
+| function: the same at every corner | ≤ 16 mV | 1.044 mV | ff | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | −0.356 mV | ff, sample 1 | met |
+| gain_error (extracted OTA and CMFB) | ±0.5 % | −0.056 % | ff | met |
+| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0110 % | ff, 1.5 V CM | met |
+| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 59.98 ns | ss, 0 C | met |
+| crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.6 dB | ff, 100 C | met |
+| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 79.33 dB | ff | met |
 | power at 5 MS/s | ≤ 2 mW | 1.517 mW | tt | met |
-| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 134.8 uV | ff, 100 C | met |
-| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0188 % | ff | met |
-| stability_dm, phase margin in hold | ≥ 60 deg | 78.3 deg | ff, 0 C | met |
-| stability_cm, phase margin in hold | ≥ 45 deg | 96.2 deg | ff, 0 C | met |
+| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 136.2 uV | ff, 100 C | met |
+| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0041 % | ff | met |
+| stability_dm, phase margin in hold | ≥ 60 deg | 78.5 deg | ff, 0 C | met |
+| stability_cm, phase margin in hold | ≥ 45 deg | 98.1 deg | tt, 0 C | met |
 | startup of the bias | ≤ 10 us | 9.59 us | ss, 0 C, 1 us ramp | met |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 | RTL in Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD, sky130hd | met |
 | slack_slow / slack_fast, 5 % derate | ≥ 0 ns | +1.821 / +0.507 ns | slow / fast library | met |
-| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 8.06 mV | ff | met |
-| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 11.18 mV | ff | met |
-| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 15 mV | 13.40 mV | ss, sample 3 | met |
-| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.096 % | ss, sample 2 | met |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 3.74 mV | ss | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 6.82 mV | ff | met |
+| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 15 mV | 16.25 mV | ss, sample 3 | missed, pending |
+| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.074 % | ff, sample 6 | met |
 | ota_gbw (own) | ≥ 80 MHz | 82.9 MHz | ss, 100 C | met |
 | ota_margin (own) | ≥ 65 deg | 79.8 deg | ss, 100 C | met |
-| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 183.0 Ohm | ss, 0 C | met |
+| switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 38.7 Ohm | ss, 0 C | met |
 | reset_switch_resistance (own), S_x and S_o at 0.9 V | ≤ 200 Ohm | 150.1 Ohm | ss, 0 C | met |
-| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 19.5 Ohm | ss, 0 C | met |
-| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −120.5 dB | ff, 100 C | met |
+| switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 0.06 Ohm | ss, 0 C | met |
+| mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −135.3 dB | ff, 100 C | met |
 | trim_step (own) | 0.5115 to 0.5885 mV | 0.538 to 0.572 mV | ss 0 C / ff 100 C | met |
 | trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
-| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −106.8 / −65.6 dB | ss 0.9 V / ff 0.3 V CM | met |
-| model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 2.20 dB | ff | met |
+| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −117.6 / −98.4 dB | ss 0.3 V CM | met |
+| track_hd_max (own): largest of HD2 to HD7 in the same run | ≤ −65 dB | −98.4 dB (HD3) | ss, 0.3 V CM | met |
+| model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 5.51 dB | ss | missed, pending |
+| model_track_hd_max (own): the same on the largest harmonic | ≤ 3 dB | 5.51 dB | ss | missed, pending |
+| track_device_voltage (own): margin of every track-path device to the kit's voltage limits | ≥ 0 V | 0.0094 V | ff | met |
 
 The drawn blocks have one row each on the extracted block alone, in the
 same run.
@@ -89,8 +95,9 @@ same run.
 
 The OTA measures 135.9 x 97.5 um and the CMFB 81.5 x 26.3 um. Four planted
 faults are caught in the same run: a feedback capacitor drawn too large
-(`tests/faults/cf_oversize.patch`) by the gain row, S_in drawn narrow on one
-side only (`tests/faults/s_in_narrow_p.patch`) by the model's SFDR row, the
+(`tests/faults/cf_oversize.patch`) by the gain row, S_in left unboosted on one
+side only (`tests/faults/s_in_unboosted_p.patch`, the positive S_in's gate on
+phi1 instead of its bootstrap) by the model's SFDR row, the
 channel decode off by one (`tests/faults/decode_off_by_one.patch`) by the
 logic bench, and a phi2 wire drawn beside cmc (`tests/faults/phi2_by_cmc.patch`)
 by the CMFB row.
@@ -107,13 +114,13 @@ Two commands do the whole set-up on a fresh machine with the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make` | builds the control logic from source and runs the whole-circuit function bench at the typical corner, printing the held output of every channel |
-| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist, production trim with known offsets of ±12 mV, the model and its parameter extraction, the logic bench and reset test, the flow's report readers, the plot readers) |
+| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist, production trim with known offsets of ±12 mV, the model and its parameter extraction, the logic bench and reset test, the flow's report readers, the plot readers, the finger merge of the extracted netlists, the device-voltage judgement) |
 
 Other targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make layout` | runs `layout/ota.tcl` and `layout/cmfb.tcl` in batch Magic and writes `build/gds/ota.gds` and `build/gds/cmfb.gds` |
+| `make layout` | runs `layout/ota.tcl` and `layout/cmfb.tcl` in batch Magic, writes `build/gds/ota.gds` and `build/gds/cmfb.gds`, extracts them with `signoff extract` and merges the fingers of each device (`scripts/merge_fingers.tcl`) into `build/extracted/merged/` |
 | `make pictures` | draws `doc/ota_layout.png` and `doc/cmfb_layout.png` from the built GDS with KLayout (`PYTHON_EXE` must have the klayout module) |
 | `make logic` | runs the control logic around the model and the reset test in Icarus (`build/logic/`) |
 | `make flow` | runs the stock OpenROAD flow on the control logic and times it at the slow and fast corners (`build/flow/`) |
