@@ -42,7 +42,8 @@ xp_on    on   on_b vdd  vdd sky130_fd_pr__pfet_01v8     w=2  l=0.15 nf=1
 * ----------------------------------------------------------------------------
 * Series gates and shunt
 * ----------------------------------------------------------------------------
-* About 40 Ohm each at 1.7 V, ss, 0 C. Kept small, because their junctions
+* With the boost the path stays under 38.7 Ohm a switch (sampler bench, ss,
+* 0 C). Kept small, because their junctions
 * to vss are the voltage-dependent part of the path capacitance at low CM.
 * Drains face the mux node, which seven off copies load.
 xn_in    mid  gate in   vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6

@@ -8,7 +8,8 @@
 * Input switches S_in
 * ----------------------------------------------------------------------------
 * Bootstrapped LVT nfets, on while phi1 is high, with cb refreshed in phi2.
-* About 25 Ohm at 1.7 V, ss, 0 C. Drains face the mux node. The bootstrap of
+* The largest switch of the path is 38.7 Ohm from 0.1 to 1.7 V (sampler bench,
+* ss, 0 C). Drains face the mux node. The bootstrap of
 * each side is that of the mux switch (circuits/mux_switch.spice), with cb
 * bottom on the mux node. The width is kept at 40, because the falling gate
 * (input plus about 1.6 V) and the channel push charge onto the plate when S_in

@@ -50,12 +50,17 @@ proc model_path::node_values {columns frequency} {
         lappend im $im_row
     }
 
-    set g_mux   [expr {-0.5 * ([lindex $re 0 1] + [lindex $re 1 0])}]
-    set g_plate [expr {-0.5 * ([lindex $re 1 2] + [lindex $re 2 1])}]
-    if {$g_mux <= 0 || $g_plate <= 0} {
-        error "model_path: switch conductance $g_mux, $g_plate is not positive"
+    # A switch that is off at the level reads a conductance within 1 uS of
+    # zero, either sign, and is taken as 1 GOhm; anything more negative is
+    # an error.
+    set result {}
+    foreach g [list [expr {-0.5 * ([lindex $re 0 1] + [lindex $re 1 0])}] \
+                    [expr {-0.5 * ([lindex $re 1 2] + [lindex $re 2 1])}]] {
+        if {$g < -1e-6} {
+            error "model_path: switch conductance $g is negative"
+        }
+        lappend result [expr {1.0 / max($g, 1e-9)}]
     }
-    set result [list [expr {1.0 / $g_mux}] [expr {1.0 / $g_plate}]]
     for {set row 0} {$row < 3} {incr row} {
         set sum 0.0
         foreach value [lindex $im $row] {

@@ -33,6 +33,13 @@ near "path, plate" [expr {$c_plate * 1e12}] 2.4 1e-9
 set flipped [lreplace $columns 0 0 [list $g1 [expr {$omega * $ca}] $g1 0 0 0]]
 lset flipped 1 0 $g1
 fails "path, switch of wrong sign" {model_path::node_values $flipped $frequency}
+# an open S_in (no conductance between mux node and plate) reads 1 GOhm
+set open_in $columns
+foreach {drive row} {1 2 2 1} {
+    lset open_in $drive [expr {2 * $row}] -1e-10
+}
+near "path, open switch" [lindex [model_path::node_values $open_in $frequency] 1] 1e9 1
+near "path, other switch kept" [lindex [model_path::node_values $open_in $frequency] 0] $r_mux 1e-6
 fails "path, two drives" {model_path::node_values [lrange $columns 0 1] $frequency}
 fails "path, garbled current" {model_path::node_values [lreplace $columns 2 2 {0 0 x 0 0 0}] $frequency}
 
