@@ -102,6 +102,14 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1277 s
      - 72 s
      - 1351 s
+   * - Bootstrapped track path, device-voltage bench, model of the boosted gates (70dff09), clean-clone CI, rinth SIGNOFF FAIL: the one-sided S_in fault gave no SFDR at ss (switch conductance not positive), three rows pending; ota and cmfb SIGNOFF PASS; misses the 30-minute aim
+     - 1510 s
+     - 364 s
+     - 1879 s
+   * - Off switch read as 1 GOhm in the model path (e174294), clean-clone CI, rinth SIGNOFF FAIL: the same fault's model run at ss stopped on a failed ngspice deck of the hold bench, three rows pending; ota and cmfb SIGNOFF PASS; misses the 30-minute aim
+     - 1581 s
+     - 507 s
+     - 2092 s
 
 3. Where the time goes
 ----------------------

@@ -41,8 +41,9 @@ nfets with 5 V devices on the boosted nodes (`doc/design_notes.rst`, notes
 24 to 27). The SFDR comes from the real-number model (`model/rinth.sv`)
 with the block parameters of each corner. The figures below are those of
 `build/signoff/rinth/spec/table.md` from `signoff run signoff/rinth.toml`
-on the circuits of this commit, which ended in SIGNOFF OPEN: the three
-missed rows stand in `signoff/pending`. "Worst" is over the corners that
+on the circuits of this commit (the same figures in the clean-clone CI run
+of e174294), with three missed rows in `signoff/pending`; that run ended in
+SIGNOFF FAIL because of the planted S_in fault (section 3). "Worst" is over the corners that
 the row names (tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that
 the row adds) and over its mismatch samples. The datasheet
 (`doc/datasheet.rst`) gives figures at each corner.
@@ -133,7 +134,10 @@ Other targets are listed in the following table.
 `.ci/run` does what CI does: it installs what is missing, builds the logic
 and the layouts, runs `make test`, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. On 8 cores its clean-clone run of
-commit ee44edc took 1351 s (`doc/cpu_time.rst`).
+commit ee44edc took 1351 s, and that of e174294 2092 s, over the 30-minute
+aim; the latter ended in SIGNOFF FAIL for `signoff/rinth.toml`, because the
+planted S_in fault stops the model bench at ss instead of failing its SFDR
+row (`doc/cpu_time.rst`).
 
 ## 4. Tools
 
