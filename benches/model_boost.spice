@@ -2,9 +2,10 @@
 * model_boost.spice    bootstrap capacitor voltages of the track path per level
 * ============================================================================
 * The channel 0 inputs of both sides step through the levels of the path
-* tables, two periods each, and each on bootstrap capacitor is read late in
-* the track phase of the second. The level source vlevel is written into
-* the deck by scripts/model_path.tcl, which owns the list of levels.
+* tables, one period each after a lead period at the first, and each on
+* bootstrap capacitor is read late in the track phase of its level. The
+* level source vlevel is written into the deck by scripts/model_path.tcl,
+* which owns the list of levels and the periods.
 .param rsrc   = 1k
 .param period = 200n
 .param tedge  = 0.5n

@@ -3,7 +3,7 @@
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach name {measure spectrum spice_pipe hold_bench model_path model_hold model_sample model_figures} {
+foreach name {measure spectrum spice_pipe hold_bench model_path model_figures} {
     source [file join $here $name.tcl]
 }
 
@@ -96,9 +96,14 @@ dict set jobs gain [start_deck $deck]
 # ----------------------------------------------------------------------------
 # Block parameters
 # ----------------------------------------------------------------------------
+# The hold and sampling decks need nothing of the path tables, so they run
+# in a process of their own beside them (scripts/model_hold_run.tcl).
+set hold_job [model_figures::start $folder model_hold_run.log model_hold_run.err \
+    [list tclsh [file join $root scripts model_hold_run.tcl]]]
 set path [model_path::run]
-set hold [model_hold::parameters]
-dict set hold sample_gain [model_sample::run $hold]
+set hold [model_figures::read_parameters $hold_job [file join $folder model_hold_run.err] \
+    [file join $folder hold.dict] {cs_p cs_n cf_p cf_n cp_p cp_n cload gbw slew vos trim_step gain_curve sample_gain}]
+puts -nonewline [measure::read_file [file join $folder model_hold_run.log]]
 
 set parameters [file join $folder model.par]
 set handle [open $parameters w]

@@ -46,6 +46,50 @@ proc model_figures::finish {pipe what} {
     }
 }
 
+# Waits for the job PIPE that writes the dict RECORD, and returns the dict
+# once it holds every one of KEYS, each a number or, for gain_curve, a list
+# of number pairs. A failed job reports the last lines of its ERRORS file.
+proc model_figures::read_parameters {pipe errors record keys} {
+    if {[catch {close $pipe} message]} {
+        set tail {}
+        if {[file readable $errors]} {
+            set handle [open $errors r]
+            set tail [join [lrange [split [string trim [read $handle]] "\n"] end-4 end] "\n"]
+            close $handle
+        }
+        error "model_figures: the hold parameters failed: $message\n$tail"
+    }
+    if {![file readable $record]} {
+        error "model_figures: no record $record"
+    }
+    set handle [open $record r]
+    set text [string trim [read $handle]]
+    close $handle
+    if {[catch {dict size $text}]} {
+        error "model_figures: $record is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $text $key]} {
+            error "model_figures: $record has no $key"
+        }
+        set value [dict get $text $key]
+        if {$key eq "gain_curve"} {
+            set values [concat {*}$value]
+            if {[llength $value] < 2 || [llength $values] != 2 * [llength $value]} {
+                error "model_figures: gain_curve of $record is not a list of pairs"
+            }
+        } else {
+            set values [list $value]
+        }
+        foreach number $values {
+            if {![string is double -strict $number] || [string match -nocase "*n*" $number]} {
+                error "model_figures: $key of $record reads '$number'"
+            }
+        }
+    }
+    return $text
+}
+
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------

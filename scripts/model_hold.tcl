@@ -324,14 +324,12 @@ proc model_hold::gain_error_pct {parameters level} {
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-# The static hold state at mid code: capacitors, the AC runs of the loop
-# broken at the OTA outputs (series voltage, then shunt current), and the
-# operating points at codes 31 and 33, whose pins are moved with alter.
+# The static hold state at mid code: capacitors, and the AC runs of the loop
+# broken at the OTA outputs (series voltage, then shunt current).
 proc model_hold::static_deck {found} {
     set sweep "ac dec 20 10k 2g"
     set control [capacitor_lines $found]
     lappend control \
-        "set vhigh = \"\$&v(vdd)\"" \
         "let trim_out = v(out_p) - v(out_n)" "let trim_x = v(x_p) - v(x_n)" \
         "echo \"trim 0: 32 \$&trim_out \$&trim_x\"" \
         "alter @vinj_p\[acmag\] = 0.5" "alter @vinj_n\[acmag\] = 0.5" "alter @vinj_n\[acphase\] = 180" $sweep \
@@ -339,18 +337,19 @@ proc model_hold::static_deck {found} {
         "alter @vinj_p\[acmag\] = 0" "alter @vinj_n\[acmag\] = 0" \
         "alter @iinj_p\[acmag\] = 0.5" "alter @iinj_n\[acmag\] = 0.5" "alter @iinj_n\[acphase\] = 180" $sweep \
         "wrdata hold_current.txt i(vinj_p) i(vinj_n) i(vfwd_p) i(vfwd_n) v(x_p) v(x_n) v(xsampler.bot_p) v(xsampler.bot_n) v(out_p) v(out_n)"
-    set index 1
-    foreach code {31 33} {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? "\$vhigh" : 0}]
-            lappend control "alter vcode$bit dc = $level"
-        }
-        lappend control "op" \
-            "let trim_out = v(out_p) - v(out_n)" "let trim_x = v(x_p) - v(x_n)" \
-            "echo \"trim $index: $code \$&trim_out \$&trim_x\""
-        incr index
-    }
     return [hold_bench::write_deck model_hold_static {} [join $control "\n"]]
+}
+
+# The operating point at another trim code, in a deck of its own with the
+# code as a parameter. Moving the code pins with alter between operating
+# points of one deck failed at ss and 0 C (gmin and source stepping failed
+# for 5 minutes, then a singular matrix at code 33) on a sampler that is the
+# same at DC; each code in a fresh deck converged in 4 s.
+proc model_hold::trim_deck {code} {
+    set control [list \
+        "let trim_out = v(out_p) - v(out_n)" "let trim_x = v(x_p) - v(x_n)" \
+        "echo \"trim 0: $code \$&trim_out \$&trim_x\""]
+    return [hold_bench::write_deck model_hold_trim_$code [list code $code] [join $control "\n"]]
 }
 
 # A copy of the static core for transients. With the 1 TH inductors of the
@@ -482,6 +481,15 @@ proc model_hold::parameters {} {
         # offset and trim step, referred to the input
         set refer [expr {($cs + $cf + $cp) / $cs}]
         set trims [measure::tagged_rows $text trim]
+        foreach code {31 33} {
+            set trim_text [hold_bench::run [trim_deck $code]]
+            set reasons [hold_bench::railed $trim_text]
+            if {[llength $reasons]} {
+                error "model_hold: operating point at code $code railed: [join $reasons {; }]"
+            }
+            set row [lindex [measure::tagged_rows $trim_text trim] 0]
+            lappend trims [lreplace $row 0 0 [llength $trims]]
+        }
         if {[lmap row $trims {lindex $row 1}] ne {32 31 33}} {
             error "model_hold: trim operating points are not at codes 32, 31 and 33"
         }

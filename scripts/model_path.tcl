@@ -9,7 +9,8 @@ namespace eval model_path {
     variable nodes {in mux plate}
     variable boosts {mux_p mux_n in_p in_n}
     variable period 200e-9
-    variable repeats 2
+    variable repeats 1
+    variable lead 1
     variable read_time 190e-9
 }
 
@@ -100,14 +101,15 @@ proc model_path::currents {session side} {
 # ----------------------------------------------------------------------------
 # Bootstrap charge per level
 # ----------------------------------------------------------------------------
-# Each level holds for REPEATS periods and steps 10 ns into the hold that
-# starts its first one, so the input has settled long before the track.
-proc model_path::level_source {levels period repeats} {
+# Each level holds for REPEATS periods after LEAD periods at the first level,
+# and steps 10 ns into the hold that starts its first one, so the input has
+# settled long before the track.
+proc model_path::level_source {levels period repeats lead} {
     set points {}
     set previous [lindex $levels 0]
     set index 0
     foreach level $levels {
-        set start [expr {$index * $repeats * $period + 10e-9}]
+        set start [expr {($lead + $index * $repeats) * $period + 10e-9}]
         lappend points [format "%.4e %s" $start $previous] [format "%.4e %s" [expr {$start + 1e-9}] $level]
         set previous $level
         incr index
@@ -119,7 +121,7 @@ proc model_path::level_source {levels period repeats} {
 # the order of the boosts variable after time. Each is read at READ_TIME
 # into the last period of its level by linear interpolation and must lie
 # within 0.5 to 1 times SUPPLY.
-proc model_path::boost_table {text levels period repeats read_time supply} {
+proc model_path::boost_table {text levels period repeats lead read_time supply} {
     variable boosts
     if {![string is double -strict $supply] || $supply <= 0} {
         error "model_path: supply '$supply' is not a voltage"
@@ -149,7 +151,7 @@ proc model_path::boost_table {text levels period repeats read_time supply} {
     set row 0
     set index 0
     foreach level $levels {
-        set time [expr {(($index + 1) * $repeats - 1) * $period + $read_time}]
+        set time [expr {($lead + ($index + 1) * $repeats - 1) * $period + $read_time}]
         while {$row + 1 < [llength $rows] && [lindex $rows [expr {$row + 1}] 0] < $time} {
             incr row
         }
@@ -196,23 +198,26 @@ proc model_path::write_deck {name title files {lines {}}} {
 # One clocked transient of the same path, the capacitor voltages written out
 # and read back per level. The charge left on a capacitor after turn-on
 # depends on the level of the period before (up to 80 mV on S_in after a
-# step of 1.75 V at tt), so every level is read in its second period and
-# the table does not depend on the order of the sweep.
+# step of 1.75 V at tt). The levels rise in steps of 0.05 V, one period
+# each after one lead period at 0 V: read in the first period of each level,
+# the boosts were within 1 mV of those read in a second one (ss, levels 0.2
+# to 1.8 V, model bench with two periods a level), which halves the run.
 proc model_path::boost_run {files} {
     variable boosts
     variable period
     variable repeats
+    variable lead
     variable read_time
     global env
     set levels [levels]
     set deck [write_deck model_boost "bootstrap charge of channel 0 per level" \
         [concat $files [list [file join $model_path::root benches model_boost.spice]]] \
-        [list [level_source $levels $period $repeats]]]
+        [list [level_source $levels $period $repeats $lead]]]
     set record [file join $env(SIGNOFF_DIR) model_boost.txt]
     file delete $record
 
     set session [spice_pipe::open_session $deck [file join $env(SIGNOFF_DIR) model_boost.log]]
-    set stop [expr {[llength $levels] * $repeats * $period}]
+    set stop [expr {($lead + [llength $levels] * $repeats) * $period}]
     spice_pipe::command $session "tran 1n $stop 0 2n"
     spice_pipe::command $session "let boost_mux_p = v(xmux_p0.top) - v(xmux_p0.bot)"
     spice_pipe::command $session "let boost_mux_n = v(xmux_n0.top) - v(xmux_n0.bot)"
@@ -227,7 +232,7 @@ proc model_path::boost_run {files} {
     if {![file readable $record]} {
         error "model_path: the boost run wrote no $record"
     }
-    set table [boost_table [measure::read_file $record] $levels $period $repeats $read_time $supply]
+    set table [boost_table [measure::read_file $record] $levels $period $repeats $lead $read_time $supply]
     set index 0
     foreach level $levels {
         puts [format "path boost at %s V: %s" $level \
@@ -280,6 +285,57 @@ proc model_path::drives {session frequency} {
         spice_pipe::command $session "destroy all"
     }
     return $columns
+}
+
+# The two switch conductances of each side from one drive on the mux node:
+# the current into the channel input and into the plate, negated. With the
+# other nodes held, each is the conductance of the switch between that node
+# and the mux node alone, the same entries of the admittance that
+# node_values averages with their reciprocals. Returns {p {g_mux g_in} n
+# {g_mux g_in}}.
+proc model_path::mux_drive {session frequency} {
+    foreach side {p n} {
+        spice_pipe::command $session "alter @vhold_mux_$side\[acmag\] = 1"
+    }
+    spice_pipe::command $session "ac lin 1 $frequency $frequency"
+    set result [dict create]
+    foreach side {p n} {
+        set pair {}
+        foreach node {in plate} {
+            spice_pipe::command $session "let yre = real(i(vhold_${node}_$side))"
+            lappend pair [spice_pipe::value [spice_pipe::command $session "print yre"] yre]
+        }
+        dict set result $side [switch_pair $pair]
+    }
+    foreach side {p n} {
+        spice_pipe::command $session "alter @vhold_mux_$side\[acmag\] = 0"
+    }
+    spice_pipe::command $session "destroy all"
+    return $result
+}
+
+# PAIR holds the real branch currents of the channel-input and plate
+# sources (ngspice's branch current enters a source at its + node) for 1 V
+# on the mux node; the switch conductances are their values, since the
+# current that a switch drives from the mux node into a held node leaves
+# through that node's source. An
+# off switch reads within 1 uS of zero and is taken as 1 nS, as in
+# node_values; anything more negative is an error.
+proc model_path::switch_pair {pair} {
+    if {[llength $pair] != 2} {
+        error "model_path: mux drive gave [llength $pair] currents, expected 2"
+    }
+    set result {}
+    foreach g $pair {
+        if {![string is double -strict $g]} {
+            error "model_path: unparsed current '$g'"
+        }
+        if {$g < -1e-6} {
+            error "model_path: switch conductance $g is negative"
+        }
+        lappend result [expr {max($g, 1e-9)}]
+    }
+    return $result
 }
 
 # How far each boosted gate follows its side while the channel input, mux
@@ -392,7 +448,7 @@ proc model_path::run {} {
         foreach name $boosts {
             spice_pipe::command $session "alter @vboost_$name\[dc\] = [expr {[lindex [dict get $boost $name] $index] + $delta}]"
         }
-        set raised [drives $session $frequency]
+        set raised [mux_drive $session $frequency]
         foreach name $boosts {
             spice_pipe::command $session "alter @vboost_$name\[dc\] = [lindex [dict get $boost $name] $index]"
         }
@@ -400,9 +456,14 @@ proc model_path::run {} {
         foreach side {p n} {
             set values [node_values [dict get $columns $side] $frequency]
             lassign $values r_mux r_in
-            lassign [node_values [dict get $raised $side] $frequency] r_mux_raised r_in_raised
-            set slope_mux [boost_slope mux $level $r_mux $r_mux_raised $delta]
-            set slope_in  [boost_slope in $level $r_in $r_in_raised $delta]
+            # the slope compares the same one-sided entries, the mux drive's
+            # column of the first pass against the raised pass
+            set column [lindex [dict get $columns $side] 1]
+            lassign [lmap g [switch_pair [list [expr {-[lindex $column 0]}] [expr {-[lindex $column 4]}]]] \
+                {expr {1.0 / $g}}] r_mux_base r_in_base
+            lassign [lmap g [dict get $raised $side] {expr {1.0 / $g}}] r_mux_raised r_in_raised
+            set slope_mux [boost_slope mux $level $r_mux_base $r_mux_raised $delta]
+            set slope_in  [boost_slope in $level $r_in_base $r_in_raised $delta]
             set row [concat $level $values [dict get $leakage $side] \
                 [lindex [dict get $boost mux_$side] $index] [lindex [dict get $boost in_$side] $index] \
                 [dict get $follows mux_$side] [dict get $follows in_$side] $slope_mux $slope_in]

@@ -40,6 +40,16 @@ foreach {drive row} {1 2 2 1} {
 }
 near "path, open switch" [lindex [model_path::node_values $open_in $frequency] 1] 1e9 1
 near "path, other switch kept" [lindex [model_path::node_values $open_in $frequency] 0] $r_mux 1e-6
+# The raised pass drives the mux node alone: the branch currents of the
+# input and plate sources are the two switch conductances, 10 mS and 20 mS
+# here, unequal so that a swap shows.
+set pair [model_path::switch_pair {0.01 0.02}]
+near "mux drive, mux switch" [lindex $pair 0] 0.01 1e-12
+near "mux drive, S_in" [lindex $pair 1] 0.02 1e-12
+near "mux drive, off S_in read as 1 nS" [lindex [model_path::switch_pair {0.01 -1e-10}] 1] 1e-9 1e-15
+fails "mux drive, current of wrong sign" {model_path::switch_pair {0.01 -0.02}}
+fails "mux drive, one current" {model_path::switch_pair {0.01}}
+fails "mux drive, garbled current" {model_path::switch_pair {0.01 x}}
 fails "path, two drives" {model_path::node_values [lrange $columns 0 1] $frequency}
 fails "path, garbled current" {model_path::node_values [lreplace $columns 2 2 {0 0 x 0 0 0}] $frequency}
 
@@ -49,30 +59,40 @@ fails "path, garbled current" {model_path::node_values [lreplace $columns 2 2 {0
 # Three levels of two 200 ns periods each, read 190 ns into the second
 # period of each (390, 790 and 1190 ns), half way between two records.
 set levels {0.00 0.90 1.80}
-truth "boost source, steps" [expr {[model_path::level_source $levels 200e-9 2] eq
+truth "boost source, steps" [expr {[model_path::level_source $levels 200e-9 2 0] eq
     "vlevel level_src 0 pwl(0 0.00 1.0000e-08 0.00 1.1000e-08 0.00 4.1000e-07 0.00 4.1100e-07 0.90 8.1000e-07 0.90 8.1100e-07 1.80)"}] \
-    [model_path::level_source $levels 200e-9 2]
+    [model_path::level_source $levels 200e-9 2 0]
+# One lead period, then one period a level: steps at 410 and 610 ns.
+truth "boost source, lead period" [expr {[model_path::level_source $levels 200e-9 1 1] eq
+    "vlevel level_src 0 pwl(0 0.00 2.1000e-07 0.00 2.1100e-07 0.00 4.1000e-07 0.00 4.1100e-07 0.90 6.1000e-07 0.90 6.1100e-07 1.80)"}] \
+    [model_path::level_source $levels 200e-9 1 1]
 
 proc boost_case {name} {
     global root
     return [measure::read_file [file join $root tests cases $name]]
 }
-set table [model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 1.8]
+set table [model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 0 190e-9 1.8]
 foreach {name expected} {mux_p {1.585 1.530 1.490} mux_n {1.580 1.530 1.480} in_p {1.570 1.520 1.470}
     in_n {1.560 1.510 1.460}} {
     foreach value [dict get $table $name] level $levels answer $expected {
         near "boost, $name at $level V" $value $answer 1e-9
     }
 }
-fails "boost, record ends early" {model_path::boost_table [boost_case boost_record_short.txt] $levels 200e-9 2 190e-9 1.8}
-fails "boost, garbled value" {model_path::boost_table [boost_case boost_record_garbled.txt] $levels 200e-9 2 190e-9 1.8}
-fails "boost, missing column" {model_path::boost_table [boost_case boost_record_columns.txt] $levels 200e-9 2 190e-9 1.8}
-fails "boost, time backwards" {model_path::boost_table [boost_case boost_record_backwards.txt] $levels 200e-9 2 190e-9 1.8}
-fails "boost, below half the supply" {model_path::boost_table [boost_case boost_record_low.txt] $levels 200e-9 2 190e-9 1.8}
-fails "boost, half of a 3 V supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 3.0}
-fails "boost, above the supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 1.5}
-fails "boost, garbled supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 190e-9 x}
-fails "boost, empty record" {model_path::boost_table "" $levels 200e-9 2 190e-9 1.8}
+# the same record read with one lead period and one period a level: 390,
+# 590 and 790 ns
+set table [model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 1 1 190e-9 1.8]
+foreach value [dict get $table mux_p] level $levels answer {1.585 1.560 1.530} {
+    near "boost after a lead period, mux_p at $level V" $value $answer 1e-9
+}
+fails "boost, record ends early" {model_path::boost_table [boost_case boost_record_short.txt] $levels 200e-9 2 0 190e-9 1.8}
+fails "boost, garbled value" {model_path::boost_table [boost_case boost_record_garbled.txt] $levels 200e-9 2 0 190e-9 1.8}
+fails "boost, missing column" {model_path::boost_table [boost_case boost_record_columns.txt] $levels 200e-9 2 0 190e-9 1.8}
+fails "boost, time backwards" {model_path::boost_table [boost_case boost_record_backwards.txt] $levels 200e-9 2 0 190e-9 1.8}
+fails "boost, below half the supply" {model_path::boost_table [boost_case boost_record_low.txt] $levels 200e-9 2 0 190e-9 1.8}
+fails "boost, half of a 3 V supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 0 190e-9 3.0}
+fails "boost, above the supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 0 190e-9 1.5}
+fails "boost, garbled supply" {model_path::boost_table [boost_case boost_record.txt] $levels 200e-9 2 0 190e-9 x}
+fails "boost, empty record" {model_path::boost_table "" $levels 200e-9 2 0 190e-9 1.8}
 
 near "boost slope, 1 mS over 20 mV" [model_path::boost_slope mux 0.9 100.0 [expr {1.0 / 0.011}] 0.02] 0.05 1e-9
 near "boost slope, gate without boost" [model_path::boost_slope in 0.9 100.0 100.00001 0.02] 0.0 1e-12
@@ -118,6 +138,28 @@ fails "record, one column" {model_figures::read_record $good 1 3}
 fails "record, gap" {model_figures::read_record [write_case gap.txt "0 1 1\n2 1 1\n"] 2 2}
 fails "record, garbled" {model_figures::read_record [write_case garbled.txt "0 1 1\n1 nan 1\n"] 2 2}
 fails "record, text" {model_figures::read_record [write_case text.txt "0 1 1\n1 x 1\n"] 2 2}
+
+# Hold parameters written by a job of their own: the job is a shell that
+# exits 0 or 1, the record a dict with two of the keys and a gain curve.
+proc hold_job {code} {
+    global folder
+    return [model_figures::start $folder job.log job.err [list sh -c "echo failed here >&2; exit $code"]]
+}
+set keys {cf_p slew gain_curve}
+set dict_good [write_case hold_good.dict "cf_p 1.05e-12 slew 3.2e8 gain_curve {{-0.35 -0.7} {0.35 0.7}}"]
+set hold [model_figures::read_parameters [hold_job 0] [file join $folder job.err] $dict_good $keys]
+near "hold record, cf_p" [dict get $hold cf_p] 1.05e-12 0
+near "hold record, curve end" [lindex [dict get $hold gain_curve] 1 1] 0.7 0
+fails "hold record, job failed" {model_figures::read_parameters [hold_job 1] [file join $folder job.err] $dict_good $keys}
+fails "hold record, missing file" {model_figures::read_parameters [hold_job 0] [file join $folder job.err] [file join $folder none.dict] $keys}
+fails "hold record, missing key" {model_figures::read_parameters [hold_job 0] [file join $folder job.err] \
+    [write_case hold_short.dict "cf_p 1.05e-12 gain_curve {{-0.35 -0.7} {0.35 0.7}}"] $keys}
+fails "hold record, nan" {model_figures::read_parameters [hold_job 0] [file join $folder job.err] \
+    [write_case hold_nan.dict "cf_p nan slew 3.2e8 gain_curve {{-0.35 -0.7} {0.35 0.7}}"] $keys}
+fails "hold record, curve of singles" {model_figures::read_parameters [hold_job 0] [file join $folder job.err] \
+    [write_case hold_curve.dict "cf_p 1.05e-12 slew 3.2e8 gain_curve {-0.35 0.35}"] $keys}
+fails "hold record, not a dict" {model_figures::read_parameters [hold_job 0] [file join $folder job.err] \
+    [write_case hold_odd.dict "cf_p 1.05e-12 slew"] $keys}
 
 # ----------------------------------------------------------------------------
 # Spectrum figures
