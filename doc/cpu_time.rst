@@ -296,3 +296,44 @@ about 5 % for each iteration and takes 3 % more iterations. The OTA's
 fingers are a small part of the whole circuit. The large saving is
 expected once the five undrawn blocks, with 1,674 fingers, are extracted
 and merged in the same way.
+
+7. Model bench
+--------------
+
+The model bench grew with the bootstrapped path (boost transient of 37
+levels, two periods each; a conductance-slope pass of three AC drives a
+level), and in the clean-clone CI of e174294 the planted one-sided S_in
+fault spent 7.7 minutes at ss in the hold decks before it stopped (below).
+Four changes, each run with ``signoff sim signoff/rinth.toml model --corner
+tt`` on the schematic path, the machine otherwise idle:
+
+- The boost run holds each level for one period after one lead period at
+  0 V. Read in the first period of each level, the boosts of a two-period
+  run were within 1 mV of those read in its second one (ss, levels 0.2 to
+  1.8 V; 9 mV at the first level, which the lead period now covers).
+  Boost transient at tt: 51 s (about twice that with two periods).
+- The conductance slope takes one AC drive on the mux node a level in place
+  of three, since the input and plate currents of that drive are the two
+  switch conductances (tests in ``tests/model_test.tcl``).
+- The hold and sampling decks, which need nothing of the path tables, run in
+  a process of their own beside them (``scripts/model_hold_run.tcl``).
+- The track deck uses KLU: 116 s of CPU for its three CMs at tt against
+  138 s with Sparse 1.3, the same harmonics to the 0.1 dB printed (track
+  bench, tt). KLU in the boost, path and sampling decks of the model made
+  the path pass 63 s against 25 s, so they keep Sparse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench at tt
+     - Before (e174294's scripts)
+     - After
+   * - Wall time
+     - 2 min 42 s
+     - 1 min 48 s
+   * - Figures
+     - sfdr 88.93 dB, model_gain 0.00328 %, model_track_hd3 2.299 dB, model_track_hd_max 3.322 dB
+     - the same; model.par identical
+
+The "before" column is already the run with one boost period a level and
+the trim decks below; the model bench of e174294 was not timed alone.

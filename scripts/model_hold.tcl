@@ -340,16 +340,130 @@ proc model_hold::static_deck {found} {
     return [hold_bench::write_deck model_hold_static {} [join $control "\n"]]
 }
 
-# The operating point at another trim code, in a deck of its own with the
-# code as a parameter. Moving the code pins with alter between operating
-# points of one deck failed at ss and 0 C (gmin and source stepping failed
-# for 5 minutes, then a singular matrix at code 33) on a sampler that is the
-# same at DC; each code in a fresh deck converged in 4 s.
+# The operating points at codes 31 and 33, moved to in turn with alter after
+# the one at code 32.
+proc model_hold::trim_sequence_deck {} {
+    set control [list "set vhigh = \"\$&v(vdd)\""]
+    set index 0
+    foreach code {31 33} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? "\$vhigh" : 0}]
+            lappend control "alter vcode$bit dc = $level"
+        }
+        lappend control "op" \
+            "let trim_out = v(out_p) - v(out_n)" "let trim_x = v(x_p) - v(x_n)" \
+            "echo \"trim $index: $code \$&trim_out \$&trim_x\""
+        incr index
+    }
+    return [hold_bench::write_deck model_hold_trim [list] [join $control "\n"]]
+}
+
+# The operating point at one code, in a deck of its own with the code as a
+# parameter.
 proc model_hold::trim_deck {code} {
     set control [list \
         "let trim_out = v(out_p) - v(out_n)" "let trim_x = v(x_p) - v(x_n)" \
         "echo \"trim 0: $code \$&trim_out \$&trim_x\""]
     return [hold_bench::write_deck model_hold_trim_$code [list code $code] [join $control "\n"]]
+}
+
+# The "trim" rows of TEXT that are converged points at one of CODES: the
+# summing nodes and the outputs are joined by the bench's DC paths, so a
+# point whose differential output and summing-node voltages differ by more
+# than 1 uV is one that ngspice left unconverged (its transient fallback).
+# Returns a dict code -> {trim_out trim_x}.
+proc model_hold::trim_points {text codes} {
+    set points [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*trim\s+\d+:\s+(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> code out x]} {
+            continue
+        }
+        if {[lsearch -exact $codes $code] < 0} {
+            continue
+        }
+        if {![string is double -strict $out] || ![string is double -strict $x]
+                || [string match -nocase "*n*" "$out$x"] || abs($out - $x) > 1e-6} {
+            continue
+        }
+        dict set points $code [list $out $x]
+    }
+    return $points
+}
+
+# Operating points at codes 31 and 33. Two ways run side by side: one deck
+# that moves from code 32 to each code in turn with alter, and a deck of its
+# own for each code. At ss and 0 C each way failed on one circuit and passed
+# on the other: the alter sequence on the sampler with the positive S_in
+# unboosted (gmin and source stepping failed, then a singular matrix at code
+# 33, after 5 minutes), the deck of its own on the sampler as drawn (no
+# convergence at code 33 in 5 minutes). Both converge to the same point
+# where both converge (161.484 uV at code 31, ss). The first converged point
+# of each code is kept; once both codes have one, the decks still running
+# are ended. A code that no deck gives is an error.
+proc model_hold::trim_operating_points {} {
+    set codes {31 33}
+    set decks [list [trim_sequence_deck]]
+    foreach code $codes {
+        lappend decks [trim_deck $code]
+    }
+    variable trim_jobs [dict create]
+    variable trim_pids [dict create]
+    foreach deck $decks {
+        set base [file rootname $deck]
+        # the shell prints the process id of ngspice and holds the pipe
+        # open until it ends
+        set pipe [open |[list sh -c {ngspice -b "$1" > "$2" 2> "$3" & echo $!; wait $!} \
+            sh $deck $base.log $base.err] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list model_hold::trim_job_event $pipe]
+        dict set trim_jobs $pipe $base
+        dict set trim_pids $pipe {}
+    }
+    set points [dict create]
+    while {[dict size $trim_jobs] > 0 && [dict size $points] < [llength $codes]} {
+        variable trim_done
+        vwait model_hold::trim_done
+        set base [dict get $trim_jobs $trim_done]
+        dict unset trim_jobs $trim_done
+        catch {close $trim_done}
+        set text [measure::read_file $base.log]
+        dict for {code pair} [trim_points $text $codes] {
+            if {![dict exists $points $code]} {
+                puts "model_hold: code $code from [file tail $base].sp"
+                dict set points $code $pair
+            }
+        }
+    }
+    dict for {pipe base} $trim_jobs {
+        foreach process [dict get $trim_pids $pipe] {
+            catch {exec kill $process}
+        }
+        catch {close $pipe}
+        puts "model_hold: [file tail $base].sp ended, its codes already converged"
+    }
+    foreach code $codes {
+        if {![dict exists $points $code]} {
+            error "model_hold: no converged operating point at code $code"
+        }
+    }
+    return $points
+}
+
+proc model_hold::trim_job_event {pipe} {
+    variable trim_done
+    variable trim_pids
+    if {[catch {read $pipe} text]} {
+        set text {}
+    }
+    foreach word $text {
+        if {[string is integer -strict $word]} {
+            dict lappend trim_pids $pipe $word
+        }
+    }
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set trim_done $pipe
+    }
 }
 
 # A copy of the static core for transients. With the 1 TH inductors of the
@@ -481,17 +595,12 @@ proc model_hold::parameters {} {
         # offset and trim step, referred to the input
         set refer [expr {($cs + $cf + $cp) / $cs}]
         set trims [measure::tagged_rows $text trim]
-        foreach code {31 33} {
-            set trim_text [hold_bench::run [trim_deck $code]]
-            set reasons [hold_bench::railed $trim_text]
-            if {[llength $reasons]} {
-                error "model_hold: operating point at code $code railed: [join $reasons {; }]"
-            }
-            set row [lindex [measure::tagged_rows $trim_text trim] 0]
-            lappend trims [lreplace $row 0 0 [llength $trims]]
+        if {[llength $trims] != 1 || ![dict exists [trim_points $text 32] 32]} {
+            error "model_hold: the static deck gives no converged operating point at code 32"
         }
-        if {[lmap row $trims {lindex $row 1}] ne {32 31 33}} {
-            error "model_hold: trim operating points are not at codes 32, 31 and 33"
+        set points [trim_operating_points]
+        foreach code {31 33} {
+            lappend trims [concat [list [llength $trims] $code] [dict get $points $code]]
         }
         set vos [expr {[lindex $trims 0 3] * $refer}]
         set trim_step [expr {-([lindex $trims 2 3] - [lindex $trims 1 3]) / 2.0 * $refer}]

@@ -196,4 +196,24 @@ fails "missing netlist" {model_hold::sampler_capacitors [file join $root build t
 unset -nocomplain env(SIGNOFF_DIR)
 fails "no run folder" {model_hold::parameters}
 
+# ----------------------------------------------------------------------------
+# Trim operating points
+# ----------------------------------------------------------------------------
+# Codes 31 and 33 with unequal values; a point whose output and summing-node
+# differences part by more than 1 uV is unconverged and left out, as are an
+# empty line, a nan and a code not asked for.
+set text "trim 0: 31 0.000161484 0.000161484
+trim 1: 33 -0.000491036 -0.000491036
+trim 2: 34 -0.0008 -0.0008"
+set points [model_hold::trim_points $text {31 33}]
+near "trim, code 31" [lindex [dict get $points 31] 1] 0.000161484 1e-12
+near "trim, code 33" [lindex [dict get $points 33] 1] -0.000491036 1e-12
+truth "trim, code not asked for" [expr {![dict exists $points 34]}] [dict keys $points]
+set points [model_hold::trim_points "trim 0: 31 0.00484952 -0.00078763\ntrim 1: 33  " {31 33}]
+truth "trim, unconverged and empty points left out" [expr {[dict size $points] == 0}] $points
+set points [model_hold::trim_points "trim 0: 31 nan nan\ntrim 1: 33 0.0001615 0.0001630" {31 33}]
+truth "trim, nan and 1.5 uV apart left out" [expr {[dict size $points] == 0}] $points
+set points [model_hold::trim_points "trim 0: 33 -0.0004910 -0.0004915" {33}]
+truth "trim, 0.5 uV apart kept" [dict exists $points 33] $points
+
 summary model_hold
