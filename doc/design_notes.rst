@@ -598,5 +598,38 @@ within 0.7 dB at every corner. At 0.9 and 1.5 V both are near -112 to
 tighter time step (0.05 ns) and reltol of 1e-5 moved the transistor figure
 at ss and 0.9 V by 0.7 dB, and a 5 V pfet of twice the width between top
 plate and gate by 0.3 dB, so neither the deck nor the gate's lag sets it.
-Without the conductance slope the model reads -114.9 dB there. Both rows
-stay pending with these three attempts.
+Without the conductance slope the model reads -114.9 dB there. An AC probe
+of the held path at ss (0.9 and 1.5 V, 2.2998 MHz, all three nodes of one
+side driven together) gives the mux gate's response as 0.973 - j6.6e-4 and
+S_in's as 0.976 - j5.6e-4: the gates lag their side by about 46 ps, a
+quadrature drive error of 0.26 mV at full swing, too small to explain the
+gap. Both rows stay pending with these three attempts.
+
+28. Model bench on the one-sided S_in fault
+-------------------------------------------
+
+The planted fault ``s_in_unboosted_p`` (the positive S_in's gate on phi1)
+gave no SFDR at ss in the clean-clone CI of e174294: the model bench stopped
+in its hold decks. Cause: the static hold deck found its operating points at
+trim codes 31 and 33 by moving the code pins with alter between operating
+points of one deck. At ss and 0 C no operating point of that deck converges
+by plain Newton iteration; gmin or source stepping finds each one. On the
+patched copy, whose hold state is the same at DC (S_in is off in hold with
+either gate), stepping failed at code 33 after 5 minutes, with a singular
+matrix and every node of the trim DAC at NaN (``signoff sim
+signoff/rinth.toml model --corner ss`` on a patched copy). A deck of its own
+for each code, with the code as a parameter, converged on the patched copy in
+4 s but not on the circuit as drawn (code 33, no convergence in 5 minutes).
+A DC sweep of the code pin converged on both, in 73 and 353 s; more gmin and
+source steps, or more Newton iterations, did not help.
+
+Fix: both ways run side by side (``model_hold::trim_operating_points``), the
+first converged point of each code is kept, and the decks still running are
+ended once both codes have one. Where both converge they give the same point
+(161.484 uV at code 31, ss). A point whose differential output and summing
+nodes differ by more than 1 uV, which the bench's DC paths join, is taken as
+unconverged: ngspice's transient fallback had returned such a point (4.85 mV
+against -0.79 mV) with exit status 0. With the fix the trim points take 19 s
+on the circuit and 5 s on the patched copy at ss, and the patched copy reads
+an SFDR of 28.95 dB at ss (model bench on a patched copy, schematic path;
+27.5 dB at tt; ff was not run by hand, only in the sign-off run).

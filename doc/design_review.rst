@@ -257,8 +257,10 @@ or test that covers it. Figures are schematic unless marked extracted.
      - The model's path tables are per side. The second circuit fault,
        ``tests/faults/s_in_unboosted_p.patch``, puts the gate of the
        positive side's S_in on phi1 instead of its bootstrapped gate node.
-       The model bench then gives an SFDR of 27.5 dB at tt (model bench on a
-       patched copy, schematic path). It replaced a fault that drew the
+       The model bench then gives an SFDR of 27.5 dB at tt and 28.95 dB at
+       ss (model bench on a patched copy, schematic path); at ss it gave no
+       value until the trim operating points of the hold decks were made
+       robust (design note 28). It replaced a fault that drew the
        positive S_in at a quarter of its width, which read 51.1 dB at ss
        on the path with pfets; a bootstrapped S_in of a quarter width is
        still about 100 Ohm, and that slip was not run on the new path.
