@@ -337,3 +337,75 @@ tt`` on the schematic path, the machine otherwise idle:
 
 The "before" column is already the run with one boost period a level and
 the trim decks below; the model bench of e174294 was not timed alone.
+
+8. Order of the benches
+-----------------------
+
+``signoff run`` starts the runs in the order of the ``[[bench]]`` list. In
+the clean-clone CI run of 180cead (spec check 1587 s, faults 247 s, whole
+CI 1839 s) the runs of the spec check added up to 11536 s on 8 cores, so
+about 1442 s if the cores had been kept busy to the end; the list then began
+with the 33 function and 30 trim runs, and the last bench in it, the device
+voltages, was one run of 167 s that started at 1417 s and ended the check at
+1583 s, alone on the machine for most of that time. The list now begins with
+the benches whose single runs are longest (model, about 230 s a corner with
+its own decks side by side; power 224 s; crosstalk 222 s a corner; device
+voltages 167 s; linearity 128 s; settling 113 s), then function and trim,
+and ends with the many short runs (trimstep, 66 runs of about 6 s). No row
+and no run changed.
+
+Run time of each bench in that run (from the creation of each run's folder
+to its last write, summed over its runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum
+   * - function
+     - 33
+     - 2993 s
+   * - trim
+     - 30
+     - 2589 s
+   * - linearity
+     - 9
+     - 1157 s
+   * - gain
+     - 33
+     - 943 s
+   * - model
+     - 3
+     - 688 s
+   * - settling
+     - 6
+     - 680 s
+   * - crosstalk
+     - 3
+     - 667 s
+   * - trimstep
+     - 66
+     - 411 s
+   * - track
+     - 9
+     - 312 s
+   * - startup
+     - 12
+     - 277 s
+   * - power
+     - 1
+     - 224 s
+   * - stability
+     - 6
+     - 192 s
+   * - devices
+     - 1
+     - 167 s
+   * - every other bench
+     - 14
+     - 236 s
+
+In the faults group the one-sided S_in fault, which runs the model bench at
+the three corners, took 246 s, the oversized Cf 107 s and the decode slip
+41 s, side by side.
