@@ -338,24 +338,27 @@ tt`` on the schematic path, the machine otherwise idle:
 The "before" column is already the run with one boost period a level and
 the trim decks below; the model bench of e174294 was not timed alone.
 
-8. Order of the benches
------------------------
+8. Order of the runs
+--------------------
 
-``signoff run`` starts the runs in the order of the ``[[bench]]`` list. In
-the clean-clone CI run of 180cead (spec check 1587 s, faults 247 s, whole
+In the clean-clone CI run of 180cead (spec check 1587 s, faults 247 s, whole
 CI 1839 s) the runs of the spec check added up to 11536 s on 8 cores, so
-about 1442 s if the cores had been kept busy to the end; the list then began
-with the 33 function and 30 trim runs, and the last bench in it, the device
-voltages, was one run of 167 s that started at 1417 s and ended the check at
-1583 s, alone on the machine for most of that time. The list now begins with
-the benches whose single runs are longest (model, about 230 s a corner with
-its own decks side by side; power 224 s; crosstalk 222 s a corner; device
-voltages 167 s; linearity 128 s; settling 113 s), then function and trim,
-and ends with the many short runs (trimstep, 66 runs of about 6 s). No row
-and no run changed.
+about 1442 s if the cores had been kept busy to the end. The last bench to
+start, the device voltages, was one run of 167 s that started at 1417 s and
+ended the check at 1583 s, alone on the machine for most of that time.
 
-Run time of each bench in that run (from the creation of each run's folder
-to its last write, summed over its runs):
+A first change listed the ``[[bench]]`` entries longest single run first.
+The clean-clone CI run of 9e31c43 started the benches in exactly the same
+order as before (spec check 1554 s, faults 239 s, whole CI 1797 s; device
+voltages again last, from 1376 to 1551 s): ``signoff run`` queues each bench
+where a ``[[spec]]`` row first uses it, the locked rows first, and then the
+own rows in their order. That change was taken back. The own rows now begin
+with the device-voltage row and the track rows, and end with the trim rows,
+whose 66 trimstep runs of about 6 s fill the cores at the end. No row and no
+run changed; the effect is in the CI table of section 2.
+
+Run time of each bench in the run of 180cead (from the creation of each
+run's folder to its last write, summed over its runs):
 
 .. list-table::
    :header-rows: 1
