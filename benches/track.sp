@@ -109,9 +109,11 @@ rbias_n out_n vcm 10meg
 * Coherent record of the voltage across Cs
 * ============================================================================
 * 1024 samples span exactly 5 input cycles after the refresh and one cycle of
-* start-up. The
-* time step is capped at 0.2 ns, so the interpolation onto the sample grid
-* stays far below the harmonics (a 0.05 ns cap reads the same to 0.01 dB).
+* start-up. The time step is capped at 0.5 ns (2.1 ns between samples). On the
+* bootstrapped path a 0.2 ns cap read the largest harmonic at 0.3 V CM the
+* same to 0.04 dB (-99.55 against -99.59 dB at tt, -98.38 against -98.39 dB
+* at ss) and the harmonics near -113 to -120 dB at 0.9 and 1.5 V CM within
+* 0.4 dB, in more than twice the time (track bench, tt and ss).
 .control
 let cycles  = 5
 let samples = 1024
@@ -120,7 +122,7 @@ let tstart  = refresh_s + period
 let tstep   = cycles*period/samples
 let tstop   = tstart + cycles*period
 echo "record cycles $&cycles"
-tran $&tstep $&tstop $&tstart 0.2n
+tran $&tstep $&tstop $&tstart 0.5n
 let vcs = (v(x_p) - v(xsampler.bot_p)) - (v(x_n) - v(xsampler.bot_n))
 linearize vcs
 wrdata track.txt vcs
