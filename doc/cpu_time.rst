@@ -110,6 +110,22 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1581 s
      - 507 s
      - 2092 s
+   * - Model bench robust under the one-sided S_in fault and faster (180cead), clean-clone CI, rinth SIGNOFF OPEN (three rows pending, every fault caught); ota and cmfb SIGNOFF PASS; misses the 30-minute aim by 39 s
+     - 1587 s
+     - 247 s
+     - 1839 s
+   * - Bench list longest run first (9e31c43), clean-clone CI, the same verdicts and figures; the runs started in the same order (section 8)
+     - 1554 s
+     - 239 s
+     - 1797 s
+   * - Own rows begin with the device-voltage and track rows (15ce05e), clean-clone CI, the same verdicts and figures; misses the 30-minute aim by 24 s (the runs added up to 12448 s, against 11231 s in the run of 9e31c43)
+     - 1568 s
+     - 252 s
+     - 1824 s
+   * - Track deck capped at 0.5 ns in place of 0.2 ns (39c859c), clean-clone CI, the same verdicts
+     - 1464 s
+     - 216 s
+     - 1684 s
 
 3. Where the time goes
 ----------------------
@@ -355,7 +371,20 @@ where a ``[[spec]]`` row first uses it, the locked rows first, and then the
 own rows in their order. That change was taken back. The own rows now begin
 with the device-voltage row and the track rows, and end with the trim rows,
 whose 66 trimstep runs of about 6 s fill the cores at the end. No row and no
-run changed; the effect is in the CI table of section 2.
+run changed. In the clean-clone CI run of 15ce05e the device voltages ran
+from 986 to 1159 s and the check ended at 1564 s with its runs adding up to
+12448 s, 1556 s on 8 cores: the cores were busy to the end, and the same
+work took 11 % more CPU than in the run of 9e31c43, so the check is now
+bound by its total CPU alone.
+
+The track deck then took its step cap from 0.2 to 0.5 ns (2.1 ns between
+its samples). Its six runs at tt and ss took 100 s of CPU against about
+235 s, with the largest harmonic at 0.3 V CM the same to 0.04 dB (-99.59
+against -99.55 dB at tt, -98.39 against -98.38 dB at ss) and the harmonics
+of -113 to -120 dB at 0.9 and 1.5 V CM within 0.4 dB (``signoff sim
+signoff/rinth.toml track --corner tt,ss``). The model bench runs the same
+deck at each CM, so its copies and those of the planted S_in fault gain as
+much.
 
 Run time of each bench in the run of 180cead (from the creation of each
 run's folder to its last write, summed over its runs):

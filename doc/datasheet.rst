@@ -161,10 +161,11 @@ clean-clone CI run of commit ee44edc, which ran ``signoff run`` on
 ``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
 ended in SIGNOFF PASS on all three, except the rows of the track path, the
 model's cross-checks, the device voltages, the SFDR, the switch rows and
-the output CM rows, which come from ``signoff run signoff/rinth.toml`` on
-the bootstrapped track path (design notes 24 to 27). That run ended in
-SIGNOFF OPEN, with the held output CM under mismatch and the model's two
-track cross-checks pending. The plots below are still those of the CI run
+the output CM rows, which come from the clean-clone CI run of 39c859c on
+the bootstrapped track path (design notes 24 to 28). That run ended in
+SIGNOFF OPEN for ``signoff/rinth.toml``, with the held output CM under
+mismatch and the model's two track cross-checks pending, and SIGNOFF PASS
+for the OTA and the CMFB. The plots below are still those of the CI run
 of ee44edc, on the earlier track path. Where a row adds temperatures, CMs or
 mismatch samples, the worst of them is given, with the case in parentheses.
 The source column says what was simulated: "core extracted" is the whole
@@ -230,13 +231,13 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - 62 min
      - 88.93
      - 87.33
-     - 79.33
+     - 79.34
      - model
    * - Model gain error against the transistors (%)
      - 0.05 max
-     - 0.0136
-     - 0.0020
-     - 0.0188
+     - 0.0033
+     - 0.0037
+     - 0.0041
      - model against core extracted
    * - Supply power at 5 MS/s, full-scale input (mW)
      - 2 max
@@ -336,9 +337,9 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - schematic (multiplexer)
    * - Track HD2, 2.2998 MHz, +-0.2 V a side, worst CM (dB)
      - -65 max
-     - -118.0 (0.3 V CM)
-     - -117.6 (0.3 V CM)
-     - -118.9 (0.9 V CM)
+     - -118.5 (0.3 V CM)
+     - -117.8 (0.3 V CM)
+     - -119.8 (0.9 V CM)
      - schematic (multiplexer, sampler)
    * - Track HD3, the same (dB)
      - -65 max
@@ -354,15 +355,15 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - schematic (multiplexer, sampler)
    * - Model track HD3 against the transistors, largest difference over the CMs (dB); missed at ss, pending (design note 27)
      - 3 max
-     - 2.32
-     - 5.51
-     - 1.22
+     - 1.94
+     - 5.30
+     - 1.15
      - model against schematic
    * - Model largest track harmonic against the transistors, the same (dB); missed at ss, pending
      - 3 max
-     - 3.34
-     - 5.51
-     - 1.22
+     - 3.00
+     - 5.30
+     - 1.15
      - model against schematic
    * - Smallest margin of a track-path device to the kit's voltage limits, 100 C (V)
      - 0 min

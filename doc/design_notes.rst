@@ -603,7 +603,10 @@ of the held path at ss (0.9 and 1.5 V, 2.2998 MHz, all three nodes of one
 side driven together) gives the mux gate's response as 0.973 - j6.6e-4 and
 S_in's as 0.976 - j5.6e-4: the gates lag their side by about 46 ps, a
 quadrature drive error of 0.26 mV at full swing, too small to explain the
-gap. Both rows stay pending with these three attempts.
+gap. Both rows stay pending with these three attempts. With the track deck's
+step cap at 0.5 ns (doc/cpu_time.rst, section 8) the clean-clone CI run of
+39c859c reads 1.94, 5.30 and 1.15 dB for HD3 and 3.00 (2.999), 5.30 and
+1.15 dB for the largest harmonic at tt, ss and ff.
 
 28. Model bench on the one-sided S_in fault
 -------------------------------------------

@@ -38,12 +38,12 @@ block (mux switches, sampler, bias, trim DAC, clock driver, and the control
 logic as kit cells) is simulated from its schematic with estimated wire
 loads. The mux switches and the input switches S_in are bootstrapped LVT
 nfets with 5 V devices on the boosted nodes (`doc/design_notes.rst`, notes
-24 to 27). The SFDR comes from the real-number model (`model/rinth.sv`)
+24 to 28). The SFDR comes from the real-number model (`model/rinth.sv`)
 with the block parameters of each corner. The figures below are those of
-`build/signoff/rinth/spec/table.md` from `signoff run signoff/rinth.toml`
-on the circuits of this commit (the same figures in the clean-clone CI run
-of e174294), with three missed rows in `signoff/pending`; that run ended in
-SIGNOFF FAIL because of the planted S_in fault (section 3). "Worst" is over the corners that
+`build/signoff/rinth/spec/table.md` from the clean-clone CI run of 39c859c
+(`.ci/run` with an empty HOME), with three missed rows in
+`signoff/pending`: it ended in SIGNOFF OPEN for `signoff/rinth.toml`, every
+planted fault caught, and SIGNOFF PASS for the OTA and the CMFB. "Worst" is over the corners that
 the row names (tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that
 the row adds) and over its mismatch samples. The datasheet
 (`doc/datasheet.rst`) gives figures at each corner.
@@ -57,7 +57,7 @@ the row adds) and over its mismatch samples. The datasheet
 | linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0110 % | ff, 1.5 V CM | met |
 | settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 59.98 ns | ss, 0 C | met |
 | crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.6 dB | ff, 100 C | met |
-| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 79.33 dB | ff | met |
+| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 79.34 dB | ff | met |
 | power at 5 MS/s | ≤ 2 mW | 1.517 mW | tt | met |
 | noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 136.2 uV | ff, 100 C | met |
 | model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0041 % | ff | met |
@@ -80,10 +80,10 @@ the row adds) and over its mismatch samples. The datasheet
 | mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −135.3 dB | ff, 100 C | met |
 | trim_step (own) | 0.5115 to 0.5885 mV | 0.538 to 0.572 mV | ss 0 C / ff 100 C | met |
 | trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
-| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −117.6 / −98.4 dB | ss 0.3 V CM | met |
+| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −117.8 / −98.4 dB | ss 0.3 V CM | met |
 | track_hd_max (own): largest of HD2 to HD7 in the same run | ≤ −65 dB | −98.4 dB (HD3) | ss, 0.3 V CM | met |
-| model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 5.51 dB | ss | missed, pending |
-| model_track_hd_max (own): the same on the largest harmonic | ≤ 3 dB | 5.51 dB | ss | missed, pending |
+| model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 5.30 dB | ss | missed, pending |
+| model_track_hd_max (own): the same on the largest harmonic | ≤ 3 dB | 5.30 dB | ss | missed, pending |
 | track_device_voltage (own): margin of every track-path device to the kit's voltage limits | ≥ 0 V | 0.0094 V | ff | met |
 
 The drawn blocks have one row each on the extracted block alone, in the
@@ -134,10 +134,9 @@ Other targets are listed in the following table.
 `.ci/run` does what CI does: it installs what is missing, builds the logic
 and the layouts, runs `make test`, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. On 8 cores its clean-clone run of
-commit ee44edc took 1351 s, and that of e174294 2092 s, over the 30-minute
-aim; the latter ended in SIGNOFF FAIL for `signoff/rinth.toml`, because the
-planted S_in fault stops the model bench at ss instead of failing its SFDR
-row (`doc/cpu_time.rst`).
+commit ee44edc took 1351 s; with the bootstrapped track path that of
+9e31c43 took 1797 s, that of 15ce05e 1824 s and that of 39c859c 1684 s
+(`doc/cpu_time.rst`).
 
 ## 4. Tools
 
