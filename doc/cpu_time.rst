@@ -352,7 +352,8 @@ tt`` on the schematic path, the machine otherwise idle:
      - the same; model.par identical
 
 The "before" column is already the run with one boost period a level and
-the trim decks below; the model bench of e174294 was not timed alone.
+a deck of its own for each trim code (design note 28); the model bench of
+e174294 was not timed alone.
 
 8. Order of the runs
 --------------------
