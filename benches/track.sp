@@ -3,8 +3,9 @@
 * ============================================================================
 .param vdd   = 1.8
 .param vicm  = 0.9
-* KLU: 116 s of CPU for the three CMs at tt against 138 s with Sparse 1.3,
-* with the same harmonics to the 0.1 dB printed (doc/cpu_time.rst)
+* KLU: 116 s of CPU for the three CMs at tt against 138 s with Sparse 1.3
+* (both with the earlier 0.2 ns cap), with the same harmonics to the 0.1 dB
+* printed (doc/cpu_time.rst)
 .option klu
 .include ../circuits/mux_switch.spice
 .include ../circuits/sampler.spice

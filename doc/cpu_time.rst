@@ -326,8 +326,10 @@ tt`` on the schematic path, the machine otherwise idle:
 - The boost run holds each level for one period after one lead period at
   0 V. Read in the first period of each level, the boosts of a two-period
   run were within 1 mV of those read in its second one (ss, levels 0.2 to
-  1.8 V; 9 mV at the first level, which the lead period now covers).
-  Boost transient at tt: 51 s (about twice that with two periods).
+  1.8 V, on the copy with the planted S_in fault, all four boosts; 9 mV at
+  the first level, which the lead period now covers). Boost transient at
+  tt: 51 s; with two periods a level it took 105 to 113 s at ss on that
+  copy, and it was not timed at tt.
 - The conductance slope takes one AC drive on the mux node a level in place
   of three, since the input and plate currents of that drive are the two
   switch conductances (tests in ``tests/model_test.tcl``).

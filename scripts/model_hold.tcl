@@ -396,8 +396,8 @@ proc model_hold::trim_points {text codes} {
 # on the other: the alter sequence on the sampler with the positive S_in
 # unboosted (gmin and source stepping failed, then a singular matrix at code
 # 33, after 5 minutes), the deck of its own on the sampler as drawn (no
-# convergence at code 33 in 5 minutes). Both converge to the same point
-# where both converge (161.484 uV at code 31, ss). The first converged point
+# convergence at code 33 in 5 minutes). Where both ways converge they give
+# the same point (161.484 uV at code 31, ss). The first converged point
 # of each code is kept; once both codes have one, the decks still running
 # are ended. A code that no deck gives is an error.
 proc model_hold::trim_operating_points {} {
@@ -435,6 +435,14 @@ proc model_hold::trim_operating_points {} {
         }
     }
     dict for {pipe base} $trim_jobs {
+        # a deck whose process id has not been read yet gives it now; the
+        # shell prints it before anything else
+        if {[llength [dict get $trim_pids $pipe]] == 0} {
+            fconfigure $pipe -blocking 1
+            if {[gets $pipe line] >= 0 && [string is integer -strict [string trim $line]]} {
+                dict set trim_pids $pipe [string trim $line]
+            }
+        }
         foreach process [dict get $trim_pids $pipe] {
             catch {exec kill $process}
         }

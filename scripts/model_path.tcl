@@ -201,7 +201,8 @@ proc model_path::write_deck {name title files {lines {}}} {
 # step of 1.75 V at tt). The levels rise in steps of 0.05 V, one period
 # each after one lead period at 0 V: read in the first period of each level,
 # the boosts were within 1 mV of those read in a second one (ss, levels 0.2
-# to 1.8 V, model bench with two periods a level), which halves the run.
+# to 1.8 V, a two-period boost run on the copy with the positive S_in
+# unboosted for the planted fault, all four boosts), which halves the run.
 proc model_path::boost_run {files} {
     variable boosts
     variable period
@@ -288,7 +289,7 @@ proc model_path::drives {session frequency} {
 }
 
 # The two switch conductances of each side from one drive on the mux node:
-# the current into the channel input and into the plate, negated. With the
+# the real branch currents of the channel-input and plate sources. With the
 # other nodes held, each is the conductance of the switch between that node
 # and the mux node alone, the same entries of the admittance that
 # node_values averages with their reciprocals. Returns {p {g_mux g_in} n
@@ -318,9 +319,8 @@ proc model_path::mux_drive {session frequency} {
 # sources (ngspice's branch current enters a source at its + node) for 1 V
 # on the mux node; the switch conductances are their values, since the
 # current that a switch drives from the mux node into a held node leaves
-# through that node's source. An
-# off switch reads within 1 uS of zero and is taken as 1 nS, as in
-# node_values; anything more negative is an error.
+# through that node's source. An off switch reads within 1 uS of zero and
+# is taken as 1 nS, as in node_values; anything more negative is an error.
 proc model_path::switch_pair {pair} {
     if {[llength $pair] != 2} {
         error "model_path: mux drive gave [llength $pair] currents, expected 2"
