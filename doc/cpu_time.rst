@@ -126,6 +126,10 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1464 s
      - 216 s
      - 1684 s
+   * - Review mends of comments and of ending the trim decks (cc61ff5), clean-clone CI, the same verdicts and every value of ``spec/values.csv`` the same as in the run of 39c859c
+     - 1438 s
+     - 215 s
+     - 1659 s
 
 3. Where the time goes
 ----------------------

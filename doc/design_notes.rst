@@ -623,16 +623,17 @@ matrix and every node of the trim DAC at NaN (``signoff sim
 signoff/rinth.toml model --corner ss`` on a patched copy). A deck of its own
 for each code, with the code as a parameter, converged on the patched copy in
 4 s but not on the circuit as drawn (code 33, no convergence in 5 minutes).
-A DC sweep of the code pin converged on both, in 73 and 353 s; more gmin and
-source steps, or more Newton iterations, did not help.
+A DC sweep of the bit-0 pin (code 32 to 33) converged on both, in 73 and
+353 s; 100 gmin and source steps, or 1000 Newton iterations, did not help.
 
 Fix: both ways run side by side (``model_hold::trim_operating_points``), the
 first converged point of each code is kept, and the decks still running are
 ended once both codes have one. Where both converge they give the same point
 (161.484 uV at code 31, ss). A point whose differential output and summing
 nodes differ by more than 1 uV, which the bench's DC paths join, is taken as
-unconverged: ngspice's transient fallback had returned such a point (4.85 mV
-against -0.79 mV) with exit status 0. With the fix the trim points take 19 s
+unconverged: the alter sequence run with KLU had returned such a point at
+code 31 (4.85 mV against -0.79 mV) with exit status 0, and a deck started
+from the code-32 node voltages returned two, after its stepping failed. With the fix the trim points take 19 s
 on the circuit and 5 s on the patched copy at ss, and the patched copy reads
 an SFDR of 28.95 dB at ss (model bench on a patched copy, schematic path;
 27.5 dB at tt; ff was not run by hand, only in the sign-off run).

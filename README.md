@@ -135,8 +135,8 @@ Other targets are listed in the following table.
 and the layouts, runs `make test`, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. On 8 cores its clean-clone run of
 commit ee44edc took 1351 s; with the bootstrapped track path that of
-9e31c43 took 1797 s, that of 15ce05e 1824 s and that of 39c859c 1684 s
-(`doc/cpu_time.rst`).
+9e31c43 took 1797 s, that of 15ce05e 1824 s, that of 39c859c 1684 s and
+that of cc61ff5 1659 s, with the same figures as 39c859c (`doc/cpu_time.rst`).
 
 ## 4. Tools
 
