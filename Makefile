@@ -134,7 +134,7 @@ sweep: control layout
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j 3 >build/sweep/signoff.log 2>&1; \
 	    status=$$?; cat build/sweep/signoff.log; echo "signoff sim exit $$status"
 	jobs=""; for corner in tt ss ff; do \
-	    tclsh scripts/sweep.tcl $(SWEEP_RUNS)/$$corner/model.par build/sweep/$$corner \
+	    tclsh model/sweep.tcl $(SWEEP_RUNS)/$$corner/model.par build/sweep/$$corner \
 	        >build/sweep/$$corner.log 2>&1 & jobs="$$jobs $$!"; \
 	done; \
 	status=0; for job in $$jobs; do wait $$job || status=1; done; \

@@ -4,7 +4,7 @@
 * The channel 0 inputs of both sides step through the levels of the path
 * tables, one period each after a lead period at the first, and each on
 * bootstrap capacitor is read late in the track phase of its level. The
-* level source vlevel is written into the deck by scripts/model_path.tcl,
+* level source vlevel is written into the deck by model/model_path.tcl,
 * which owns the list of levels and the periods.
 .param rsrc   = 1k
 .param period = 200n

@@ -338,7 +338,7 @@ tt`` on the schematic path, the machine otherwise idle:
   of three, since the input and plate currents of that drive are the two
   switch conductances (tests in ``tests/model_test.tcl``).
 - The hold and sampling decks, which need nothing of the path tables, run in
-  a process of their own beside them (``scripts/model_hold_run.tcl``).
+  a process of their own beside them (``model/model_hold_run.tcl``).
 - The track deck uses KLU: 116 s of CPU for its three CMs at tt against
   138 s with Sparse 1.3, the same harmonics to the 0.1 dB printed (track
   bench, tt). KLU in the boost, path and sampling decks of the model made

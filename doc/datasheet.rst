@@ -598,7 +598,7 @@ the control logic are not drawn yet.
 for Icarus Verilog (``iverilog -g2012``). It has the ports of the macro, with
 real inputs for the sixteen sources (each taken behind 1 kOhm) and real
 outputs, and reads its parameters from a text file that the ``model`` bench
-writes at each corner from block simulations (``scripts/model.tcl``). The
+writes at each corner from block simulations (``model/model.tcl``). The
 following table lists what the model computes and where each parameter comes
 from.
 
@@ -629,7 +629,7 @@ from.
        slewing and settling with tau = (Cs + Cf + Cp) / (Cf 2 pi GBW)
      - Capacitors, summing-node capacitance, the large-signal transfer of
        the OTA in the hold loop, GBW, slew rate, offset and trim step from
-       the hold-state core (``scripts/model_hold.tcl``)
+       the hold-state core (``model/model_hold.tcl``)
 
 The model's track HD3 is compared with the transistor ``track`` bench at the
 same corner, and its gain error with the transistor ``gain`` bench. Section 4

@@ -11,7 +11,7 @@ Long model records
 The records below are too long for CI and come from the real-number model
 alone. ``make sweep`` runs the ``model`` bench at tt, ss and ff, which
 writes each corner's parameter file from the block decks (extracted OTA and
-CMFB, other blocks from their schematics), and then ``scripts/sweep.tcl`` on
+CMFB, other blocks from their schematics), and then ``model/sweep.tcl`` on
 each file. The figures are those of the run at commit 6215811, which took
 11.5 minutes on 3 cores (34 minutes of CPU).
 

@@ -2,7 +2,7 @@
 # logic.tcl    logic bench around the model and reset test in Icarus
 # ============================================================================
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts model_params.tcl]
+source [file join $root model model_params.tcl]
 
 set usage "usage: logic.tcl ?--model FILE? ?--params FILE? ?--control FILE?"
 set paths [dict create \

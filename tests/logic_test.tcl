@@ -2,7 +2,7 @@
 # logic_test.tcl    logic bench and reset test on known-bad controls
 # ============================================================================
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root scripts model_params.tcl]
+source [file join $root model model_params.tcl]
 
 set model  [file join $root model rinth.sv]
 set params [file join $root tests cases model_typical.par]

@@ -2,7 +2,7 @@
 # model_hold_test.tcl    known answers of the hold-side parameter readers
 # ============================================================================
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root scripts model_hold.tcl]
+source [file join $root model model_hold.tcl]
 
 set pi [expr {acos(-1)}]
 

@@ -3,8 +3,11 @@
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-foreach name {measure spectrum spice_pipe model_path model_sample model_figures} {
+foreach name {measure spectrum spice_pipe} {
     source [file join $root scripts $name.tcl]
+}
+foreach name {model_path model_sample model_figures} {
+    source [file join $root model $name.tcl]
 }
 
 set pi [expr {acos(-1.0)}]

@@ -1,13 +1,14 @@
 # ============================================================================
 # sweep.tcl    long model records: full linearity and long spectrum
 # ============================================================================
-# Usage: tclsh scripts/sweep.tcl PARAMETER_FILE FOLDER
+# Usage: tclsh model/sweep.tcl PARAMETER_FILE FOLDER
 # The parameter file is the one that the model bench wrote at a corner.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach name {measure spectrum model_figures} {
-    source [file join $here $name.tcl]
+foreach name {measure spectrum} {
+    source [file join $root scripts $name.tcl]
 }
+source [file join $here model_figures.tcl]
 if {[llength $argv] != 2} {
     error "usage: sweep.tcl PARAMETER_FILE FOLDER"
 }

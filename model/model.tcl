@@ -3,7 +3,10 @@
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach name {measure spectrum spice_pipe hold_bench model_path model_figures} {
+foreach name {measure spectrum spice_pipe hold_bench} {
+    source [file join $root scripts $name.tcl]
+}
+foreach name {model_path model_figures} {
     source [file join $here $name.tcl]
 }
 
@@ -97,9 +100,9 @@ dict set jobs gain [start_deck $deck]
 # Block parameters
 # ----------------------------------------------------------------------------
 # The hold and sampling decks need nothing of the path tables, so they run
-# in a process of their own beside them (scripts/model_hold_run.tcl).
+# in a process of their own beside them (model/model_hold_run.tcl).
 set hold_job [model_figures::start $folder model_hold_run.log model_hold_run.err \
-    [list tclsh [file join $root scripts model_hold_run.tcl]]]
+    [list tclsh [file join $here model_hold_run.tcl]]]
 set path [model_path::run]
 set hold [model_figures::read_parameters $hold_job [file join $folder model_hold_run.err] \
     [file join $folder hold.dict] {cs_p cs_n cf_p cf_n cp_p cp_n cload gbw slew vos trim_step gain_curve sample_gain}]
@@ -108,7 +111,7 @@ puts -nonewline [measure::read_file [file join $folder model_hold_run.log]]
 set parameters [file join $folder model.par]
 set handle [open $parameters w]
 puts $handle "# block parameters at corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unnamed}}]"
-puts $handle "# written by scripts/model.tcl from benches/model_path.spice, scripts/model_hold.tcl"
+puts $handle "# written by model/model.tcl from benches/model_path.spice, model/model_hold.tcl"
 puts $handle "# and benches/model_sample.spice"
 puts $handle [format "%-10s %s" vcm 0.9]
 puts $handle [format "%-10s %s" rsrc 1000]

@@ -180,7 +180,7 @@ proc model_path::write_deck {name title files {lines {}}} {
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set handle [open $deck w]
     puts $handle "* $title"
-    puts $handle "* written by scripts/model_path.tcl"
+    puts $handle "* written by model/model_path.tcl"
     foreach path $files {
         if {![file readable $path]} {
             error "model_path: no file $path"

@@ -4,7 +4,7 @@
 package provide model_hold 1.0
 
 namespace eval model_hold {
-    variable here    [file dirname [file normalize [info script]]]
+    variable scripts [file join [file dirname [file dirname [file normalize [info script]]]] scripts]
     variable swing   0.9
     variable spacing 0.025
     variable window  2e-9
@@ -12,9 +12,9 @@ namespace eval model_hold {
     variable step    0.8
     variable ramp    10e-6
 }
-source [file join $model_hold::here measure.tcl]
-source [file join $model_hold::here loop.tcl]
-source [file join $model_hold::here hold_bench.tcl]
+source [file join $model_hold::scripts measure.tcl]
+source [file join $model_hold::scripts loop.tcl]
+source [file join $model_hold::scripts hold_bench.tcl]
 
 # ----------------------------------------------------------------------------
 # Sampler capacitors in the netlist

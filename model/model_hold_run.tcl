@@ -1,13 +1,17 @@
 # ============================================================================
 # model_hold_run.tcl    hold and sampling parameters of the model, one corner
 # ============================================================================
-# Runs the hold decks (scripts/model_hold.tcl) and the sampling deck
-# (scripts/model_sample.tcl) in a process of its own, so that scripts/model.tcl
+# Runs the hold decks (model/model_hold.tcl) and the sampling deck
+# (model/model_sample.tcl) in a process of its own, so that model/model.tcl
 # runs them beside the track-path tables, which need neither. Writes the
 # parameters as one Tcl dict to hold.dict in $SIGNOFF_DIR; any failure exits
 # non-zero before the file is written.
 set here [file dirname [file normalize [info script]]]
-foreach name {measure spice_pipe hold_bench model_hold model_sample} {
+set root [file dirname $here]
+foreach name {measure spice_pipe hold_bench} {
+    source [file join $root scripts $name.tcl]
+}
+foreach name {model_hold model_sample} {
     source [file join $here $name.tcl]
 }
 

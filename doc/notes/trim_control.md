@@ -42,7 +42,7 @@ The bench `logic` (`scripts/logic.tcl`) runs two Icarus simulations. `benches/lo
 | Reset | rst_n low gives code 32, every enable low and reset high at once, and the first rising phi2 after rst_n goes high releases it |
 | Held output | At 195 ns of each hold, out_p − out_n equals 2 (v_p − v_n + vos − (code − 32) trim_step) within the tolerance, with the channel loaded one edge before that hold and the code loaded at its start. During reset the held difference is zero within the tolerance |
 
-The first hold after a reset is not judged, because no channel was enabled while it was sampled. vos and trim_step come from the parameter file. The tolerance is 4 trim steps at the output (2.2 mV at 0.55 mV a step), half of the 8 steps that a code off by 4 moves the held output, so a wrong channel (160 mV or more) and a code off by 4 both fail. `scripts/model_params.tcl` bounds the kT/C noise at the output as √2 (Cs + Cf + Cp)/Cf · √(kT/(Cs + Cf + Cp)) with the worse side's capacitors, at the file's temp or else at 100 C, and refuses a file whose 5σ exceeds half the tolerance. The other half covers gain error and settling. The bench prints `checks` and `failures`, and the worst held error.
+The first hold after a reset is not judged, because no channel was enabled while it was sampled. vos and trim_step come from the parameter file. The tolerance is 4 trim steps at the output (2.2 mV at 0.55 mV a step), half of the 8 steps that a code off by 4 moves the held output, so a wrong channel (160 mV or more) and a code off by 4 both fail. `model/model_params.tcl` bounds the kT/C noise at the output as √2 (Cs + Cf + Cp)/Cf · √(kT/(Cs + Cf + Cp)) with the worse side's capacitors, at the file's temp or else at 100 C, and refuses a file whose 5σ exceeds half the tolerance. The other half covers gain error and settling. The bench prints `checks` and `failures`, and the worst held error.
 
 `benches/control_reset_tb.sv` runs the control alone with sel, trim and rst_n unknown and phi2 running, then drives rst_n low. It counts every output bit that is x or z at any of four checks in the following 500 ns, with the inputs still unknown, and prints `unknown_outputs`.
 
