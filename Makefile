@@ -37,7 +37,7 @@ logic:
 
 flow:
 	mkdir -p build/flow
-	SIGNOFF_DIR=build/flow tclsh scripts/flow.tcl
+	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
 
 # ----------------------------------------------------------------------------
 # Drawn blocks

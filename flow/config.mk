@@ -1,7 +1,7 @@
 # ============================================================================
 # config.mk    ORFS design configuration of the control logic
 # ============================================================================
-# RINTH_ROOT is set by scripts/flow.tcl to the repository root.
+# RINTH_ROOT is set by flow/flow.tcl to the repository root.
 export DESIGN_NAME     = control
 export DESIGN_NICKNAME = control
 export PLATFORM        = sky130hd

@@ -2,7 +2,7 @@
 # flow_test.tcl    readers of the flow's reports
 # ============================================================================
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root scripts flow_reports.tcl]
+source [file join $root flow flow_reports.tcl]
 
 set cases  [file join $root tests cases]
 scratch_folder flow
@@ -48,7 +48,7 @@ fails "unconstrained slack" {flow_reports::worst_slack "setup_slack_ns = 1.0e+30
 # ----------------------------------------------------------------------------
 set saved [array get env]
 unset -nocomplain env(SIGNOFF_DIR)
-truth "flow needs SIGNOFF_DIR" [catch {exec tclsh [file join $root scripts flow.tcl] 2>@1}] "exited 0"
+truth "flow needs SIGNOFF_DIR" [catch {exec tclsh [file join $root flow flow.tcl] 2>@1}] "exited 0"
 array set env $saved
 
 summary flow

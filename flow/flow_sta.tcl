@@ -1,7 +1,7 @@
 # ============================================================================
 # flow_sta.tcl    OpenSTA timing of the routed control at one corner
 # ============================================================================
-# Run as: sta -no_init -exit scripts/flow_sta.tcl, with LIBERTY, NETLIST,
+# Run as: sta -no_init -exit flow/flow_sta.tcl, with LIBERTY, NETLIST,
 # SPEF and SDC set in the environment.
 foreach name {LIBERTY NETLIST SPEF SDC} {
     if {![info exists ::env($name)] || ![file readable $::env($name)]} {

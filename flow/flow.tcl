@@ -2,7 +2,7 @@
 # flow.tcl    stock OpenROAD flow and timing of the control logic
 # ============================================================================
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts flow_reports.tcl]
+source [file join $root flow flow_reports.tcl]
 
 foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -67,7 +67,7 @@ foreach {corner liberty} $corners {
     set env(SDC)     [file join $root flow constraint.sdc]
     set output [file join $work sta_$corner.log]
     set status [catch {
-        exec sta -no_init -exit [file join $root scripts flow_sta.tcl] >$output 2>@1
+        exec sta -no_init -exit [file join $root flow flow_sta.tcl] >$output 2>@1
     } message]
     set text [flow_reports::text $output]
     if {$status || [catch {flow_reports::worst_slack $text} slack]} {

@@ -124,7 +124,7 @@ Other targets are listed in the following table.
 | `make layout` | runs `layout/ota.tcl` and `layout/cmfb.tcl` in batch Magic, writes `build/gds/ota.gds` and `build/gds/cmfb.gds`, extracts them with `signoff extract` and merges the fingers of each device (`scripts/merge_fingers.tcl`) into `build/extracted/merged/` |
 | `make pictures` | draws `doc/ota_layout.png` and `doc/cmfb_layout.png` from the built GDS with KLayout (`PYTHON_EXE` must have the klayout module) |
 | `make logic` | runs the control logic around the model and the reset test in Icarus with `scripts/logic.tcl` (`build/logic/`) |
-| `make flow` | runs the stock OpenROAD flow on the control logic and times it at the slow and fast corners (`build/flow/`) |
+| `make flow` | runs the stock OpenROAD flow on the control logic with `flow/flow.tcl` and times it at the slow and fast corners (`build/flow/`) |
 | `make signoff` | runs `signoff run` on `signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml` |
 | `make sweep` | runs the model bench at tt, ss and ff and, from each corner's parameters, the model's full linearity (4096-level ramp) and 16384-sample spectrum at the three input CMs with `model/sweep.tcl`, outside CI (results in `doc/sweep.rst`) |
 | `make crossings` | runs each block's shortest bench at the crossed corners of `crossings/crossings.toml`, outside CI (results in `doc/crossings.rst`) |
@@ -162,8 +162,8 @@ The following table lists the parts of the repository.
 | `rtl/` | control logic |
 | `model/` | real-number SystemVerilog model (`rinth.sv`), its record bench (`bench.sv`), the model bench that extracts its parameters at a corner (`model.tcl` and the `model_*.tcl` it sources) and the long records (`sweep.tcl`) |
 | `benches/` | ngspice testbenches, one a figure, and the shared harness; the SystemVerilog logic bench and reset test |
-| `flow/` | OpenROAD flow settings and constraints of the control logic |
-| `scripts/` | Tcl: synthesis and SPICE netlist of the control, the production trim procedure, the measurements and FFT that benches share, the logic and flow benches, the plots; the layout picture script (Python, for KLayout) |
+| `flow/` | OpenROAD flow settings and constraints of the control logic, the flow bench (`flow.tcl`), its report readers (`flow_reports.tcl`) and its OpenSTA script (`flow_sta.tcl`) |
+| `scripts/` | Tcl: synthesis and SPICE netlist of the control, the production trim procedure, the measurements and FFT that benches share, the logic bench, the plots; the layout picture script (Python, for KLayout) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | configuration of the crossed-corner runs, outside CI |
 | `records/` | configuration of the power-up run, outside CI |

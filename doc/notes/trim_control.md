@@ -50,7 +50,7 @@ The script takes `--model`, `--params` and `--control`, whose defaults are `mode
 
 ### 2.2 Layout flow
 
-The bench `flow` (`scripts/flow.tcl`) runs the stock OpenROAD flow on the control in `$SIGNOFF_DIR/flow`, with `flow/config.mk` and `flow/constraint.sdc`. The following table lists the settings.
+The bench `flow` (`flow/flow.tcl`) runs the stock OpenROAD flow on the control in `$SIGNOFF_DIR/flow`, with `flow/config.mk` and `flow/constraint.sdc`. The following table lists the settings.
 
 | Setting | Value |
 |---|---|
