@@ -84,28 +84,31 @@ pictures: layout
 # Datasheet plots
 # ----------------------------------------------------------------------------
 # Drawn from the run folders named below, by default those of signoff sim at
-# tt in this checkout, which are simulated first when they are missing. Give
-# RUN_NAME and the folders of another run to draw that one. The spectrum
-# needs the model bench's run and fails without it.
+# PLOT_CORNER in this checkout, which are simulated first when they are
+# missing. Give RUN_NAME and the folders of another run to draw that one.
+# Every title names PLOT_CORNER, so it must be the corner of those folders.
+# The spectrum needs the model bench's run and fails without it, or when its
+# parameter file names another corner.
+PLOT_CORNER    ?= tt
 RUN_NAME       ?= signoff sim of $(shell git rev-parse --short HEAD)
 LINEARITY_RUNS ?= build/signoff/rinth.sim.linearity/spec/linearity
-SETTLING_RUN   ?= build/signoff/rinth.sim.settling/spec/settling/tt_temp_0
-MODEL_RUN      ?= build/signoff/rinth.sim.model/spec/model/tt
+SETTLING_RUN   ?= build/signoff/rinth.sim.settling/spec/settling/$(PLOT_CORNER)_temp_0
+MODEL_RUN      ?= build/signoff/rinth.sim.model/spec/model/$(PLOT_CORNER)
 
 plots: plot-linearity plot-settling plot-spectrum
 
 plot-linearity:
-	test -d $(LINEARITY_RUNS)/tt_vicm_0.9 || $(MAKE) control layout
-	test -d $(LINEARITY_RUNS)/tt_vicm_0.9 || $(SIGNOFF) sim $(CONFIG) linearity --corner tt -j 2
-	tclsh scripts/plots.tcl linearity $(LINEARITY_RUNS) tt "$(RUN_NAME)" doc
+	test -d $(LINEARITY_RUNS)/$(PLOT_CORNER)_vicm_0.9 || $(MAKE) control layout
+	test -d $(LINEARITY_RUNS)/$(PLOT_CORNER)_vicm_0.9 || $(SIGNOFF) sim $(CONFIG) linearity --corner $(PLOT_CORNER) -j 2
+	tclsh scripts/plots.tcl linearity $(LINEARITY_RUNS) $(PLOT_CORNER) "$(RUN_NAME)" doc
 
 plot-settling:
 	test -d $(SETTLING_RUN) || $(MAKE) control layout
-	test -d $(SETTLING_RUN) || $(SIGNOFF) sim $(CONFIG) settling --corner tt -j 2
-	tclsh scripts/plots.tcl settling $(SETTLING_RUN) tt_0C "$(RUN_NAME)" doc
+	test -d $(SETTLING_RUN) || $(SIGNOFF) sim $(CONFIG) settling --corner $(PLOT_CORNER) -j 2
+	tclsh scripts/plots.tcl settling $(SETTLING_RUN) $(PLOT_CORNER)_0C "$(RUN_NAME)" doc
 
 plot-spectrum:
-	tclsh scripts/plots.tcl spectrum $(MODEL_RUN) "$(RUN_NAME)" doc
+	tclsh scripts/plots.tcl spectrum $(MODEL_RUN) $(PLOT_CORNER) "$(RUN_NAME)" doc
 
 # ----------------------------------------------------------------------------
 # Crossed corners, outside CI

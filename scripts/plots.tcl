@@ -15,6 +15,7 @@ namespace eval plots {
     variable sample_hz  5e6
     variable record     1024
     variable holds      {positive 300e-9 2295e-9 negative 2400e-9 4395e-9}
+    variable titles     [dict create]
 }
 
 # ----------------------------------------------------------------------------
@@ -62,6 +63,16 @@ proc plots::spectrum {path} {
         error "plots: spectrum $path has [llength $bins] bins"
     }
     return [list $bins $levels]
+}
+
+# The corner named on the first line of the model bench's parameter file.
+proc plots::model_corner {folder} {
+    set path [file join $folder model.par]
+    set first [lindex [split [measure::read_file $path] "\n"] 0]
+    if {![regexp {^# block parameters at corner (\S+)$} $first -> corner]} {
+        error "plots: $path names no corner on its first line"
+    }
+    return $corner
 }
 
 # ----------------------------------------------------------------------------
@@ -151,6 +162,17 @@ proc plots::label {value step} {
     return $text
 }
 
+# Every plot of the datasheet names its corner and its run in the title.
+proc plots::title {subject corner run} {
+    if {[string trim $corner] eq ""} {
+        error "plots: no corner for '$subject'"
+    }
+    if {[string trim $run] eq ""} {
+        error "plots: no run for '$subject'"
+    }
+    return "$subject ($corner, $run)"
+}
+
 proc plots::quote {text} {
     if {[regexp {['\\]} $text]} {
         error "plots: quote or backslash in label '$text'"
@@ -171,6 +193,7 @@ proc plots::chart {path title xlabel ylabel series args} {
     variable height
     variable margins
     variable colours
+    variable titles
     set options [dict merge {xrange {} yrange {} lines {}} $args]
 
     if {[llength $series] == 0} {
@@ -288,6 +311,7 @@ proc plots::chart {path title xlabel ylabel series args} {
     if {![file exists $path] || [file size $path] == 0} {
         error "plots: $path was not written"
     }
+    dict set titles $path $title
     return $path
 }
 
@@ -310,15 +334,16 @@ proc plots::linearity {folder corner run outdir} {
     }
     set limit [expr {1000.0 * 0.0005 * $span}]
     set files {}
-    lappend files [chart [file join $outdir transfer_$corner.png] "Held output against input ($corner, $run)" \
+    lappend files [chart [file join $outdir transfer_$corner.png] [title "Held output against input" $corner $run] \
         "differential input (V)" "held output (V)" $transfer]
-    lappend files [chart [file join $outdir inl_$corner.png] "Error from the end-point line ($corner, $run)" \
+    lappend files [chart [file join $outdir inl_$corner.png] [title "Error from the end-point line" $corner $run] \
         "differential input (mV)" "held output error (mV)" $deviation \
         yrange [list [expr {-1.5 * $limit}] [expr {1.5 * $limit}]] lines [list -$limit $limit]]
     return $files
 }
 
-# FOLDER is one run of the settling bench.
+# FOLDER is one run of the settling bench, and NAME its corner and
+# temperature (tt_0C).
 proc plots::settling {folder name run outdir} {
     variable holds
     lassign [settling_wave $folder] times values
@@ -342,26 +367,32 @@ proc plots::settling {folder name run outdir} {
         lappend errors [dict create label "$step step" xs $xs ys $es]
     }
     set files {}
-    lappend files [chart [file join $outdir settling_$name.png] "Full-scale steps into hold ($name, $run)" \
+    lappend files [chart [file join $outdir settling_$name.png] [title "Full-scale steps into hold" $name $run] \
         "time from the start of hold (ns)" "differential output (V)" $waves xrange {-20 120}]
-    lappend files [chart [file join $outdir settling_error_$name.png] "Settling error ($name, $run)" \
+    lappend files [chart [file join $outdir settling_error_$name.png] [title "Settling error" $name $run] \
         "time from the start of hold (ns)" "error from the final value (mV)" $errors \
         xrange {-20 120} yrange {-2 2} lines {-0.5 0.5}]
     return $files
 }
 
 # FOLDER is one run of the model bench, holding spectrum_<cm>.txt files.
-proc plots::spectra {folder run outdir} {
+# The corner given must be the one that its parameter file names, because
+# the folder can be any run's.
+proc plots::spectra {folder corner run outdir} {
     set paths [lsort [glob -nocomplain -directory $folder {spectrum_[0-9]*.txt}]]
     if {[llength $paths] == 0} {
         error "plots: no spectrum_*.txt in $folder"
+    }
+    set simulated [model_corner $folder]
+    if {$simulated ne $corner} {
+        error "plots: $folder holds the model run at $simulated, not $corner"
     }
     set files {}
     foreach path $paths {
         set cm [string range [file rootname [file tail $path]] 9 end]
         lassign [spectrum $path] bins levels
         set curve [dict create label "CM $cm V" xs [lmap bin $bins {bin_mhz $bin}] ys $levels]
-        lappend files [chart [file join $outdir spectrum_$cm.png] "Model output spectrum, CM $cm V ($run)" \
+        lappend files [chart [file join $outdir spectrum_$cm.png] [title "Model output spectrum, CM $cm V" $corner $run] \
             "frequency (MHz)" "level (dBFS)" [list $curve] yrange [list [lindex [range $levels] 0] 0]]
     }
     return $files
@@ -372,9 +403,9 @@ proc plots::spectra {folder run outdir} {
 # ----------------------------------------------------------------------------
 # plots.tcl linearity FOLDER CORNER RUN OUTDIR
 # plots.tcl settling  FOLDER NAME RUN OUTDIR
-# plots.tcl spectrum  FOLDER RUN OUTDIR
+# plots.tcl spectrum  FOLDER CORNER RUN OUTDIR
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: plots.tcl linearity FOLDER CORNER RUN OUTDIR | settling FOLDER NAME RUN OUTDIR | spectrum FOLDER RUN OUTDIR"
+    set usage "usage: plots.tcl linearity FOLDER CORNER RUN OUTDIR | settling FOLDER NAME RUN OUTDIR | spectrum FOLDER CORNER RUN OUTDIR"
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
     if {[catch {
@@ -388,7 +419,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set files [plots::settling {*}$arguments]
             }
             spectrum {
-                if {[llength $arguments] != 3} { error $usage }
+                if {[llength $arguments] != 4} { error $usage }
                 set files [plots::spectra {*}$arguments]
             }
             default {
@@ -400,6 +431,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     foreach path $files {
-        puts "wrote $path ([file size $path] bytes)"
+        puts "wrote $path ([file size $path] bytes): [dict get $plots::titles $path]"
     }
 }

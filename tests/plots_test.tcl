@@ -121,9 +121,33 @@ near "dB step" $step 20 1e-9
 near "label of zero" [expr {[plots::label -1e-17 0.2] eq "0.0"}] 1 0
 
 # ----------------------------------------------------------------------------
+# Corner of a model run
+# ----------------------------------------------------------------------------
+set model_run [file join $work model tt]
+write_file [file join $model_run model.par] "# block parameters at corner tt\n# written by model/model.tcl\nvcm 0.9\n"
+file copy [file join $here cases spectrum_0.9.txt] $model_run
+truth "corner of the parameter file" [expr {[plots::model_corner $model_run] eq "tt"}] [plots::model_corner $model_run]
+write_file [file join $work model hot model.par] "# block parameters at corner ff\n"
+truth "other corner" [expr {[plots::model_corner [file join $work model hot]] eq "ff"}] "not ff"
+fails "no parameter file" {plots::model_corner [file join $work model none]}
+write_file [file join $work model bare model.par] "vcm 0.9\n# block parameters at corner tt\n"
+fails "corner line not first" {plots::model_corner [file join $work model bare]}
+write_file [file join $work model blank model.par] "# block parameters at corner \n"
+fails "corner line without a corner" {plots::model_corner [file join $work model blank]}
+
+# ----------------------------------------------------------------------------
+# Titles
+# ----------------------------------------------------------------------------
+truth "title with corner and run" [expr {[plots::title "Settling error" ss_100C "run 7"] eq "Settling error (ss_100C, run 7)"}] \
+    [plots::title "Settling error" ss_100C "run 7"]
+fails "title without a corner" {plots::title "Settling error" "" "run 7"}
+fails "title with a blank corner" {plots::title "Settling error" "  " "run 7"}
+fails "title without a run" {plots::title "Settling error" tt ""}
+
+# ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
-set files [plots::spectra [file join $here cases] "test case" $work]
+set files [plots::spectra $model_run tt "test case" $work]
 set path [lindex $files 0]
 truth "one spectrum plot" [expr {[llength $files] == 1 && [file tail $path] eq "spectrum_0.9.png"}] "wrote $files"
 set handle [open $path rb]
@@ -136,6 +160,42 @@ near "png height" $height 400 0
 truth "png small" [expr {[file size $path] < 60000}] "[file size $path] bytes"
 fails "no series" {plots::chart [file join $work empty.png] "empty" "x" "y" {}}
 fails "quote in label" {plots::chart [file join $work quote.png] "it's" "x" "y" [list [dict create label a xs {0 1} ys {0 1}]]}
-fails "no spectra" {plots::spectra [file join $work linearity] "test case" $work}
+fails "no spectra" {plots::spectra [file join $work linearity] tt "test case" $work}
+truth "spectrum title names the corner" \
+    [expr {[dict get $plots::titles $path] eq "Model output spectrum, CM 0.9 V (tt, test case)"}] [dict get $plots::titles $path]
+fails "spectrum at a corner the run was not" {plots::spectra $model_run ss "test case" $work}
+file copy [file join $here cases spectrum_0.9.txt] [file join $work model bare]
+fails "spectrum of a run without its corner" {plots::spectra [file join $work model bare] tt "test case" $work}
+
+# Linearity runs at ff and settling steps of 0.8 V both ways at ss and 100 C,
+# each drawn, with the corner read back from the titles.
+foreach cm {0.3 0.9 1.5} {
+    write_file [file join $work drawn ff_vicm_$cm run.log] [level_log 17]
+}
+set files [plots::linearity [file join $work drawn] ff "test case" $work]
+truth "linearity plots" [expr {[lmap path $files {file tail $path}] eq {transfer_ff.png inl_ff.png}}] $files
+truth "transfer title names the corner" \
+    [expr {[dict get $plots::titles [lindex $files 0]] eq "Held output against input (ff, test case)"}] [dict get $plots::titles [lindex $files 0]]
+truth "linearity error title names the corner" \
+    [expr {[dict get $plots::titles [lindex $files 1]] eq "Error from the end-point line (ff, test case)"}] [dict get $plots::titles [lindex $files 1]]
+
+set lines {}
+for {set i 0} {$i <= 8300} {incr i} {
+    set time [expr {250e-9 + $i * 0.5e-9}]
+    set value 0.0
+    if {$time > 2400e-9} {
+        set value [expr {0.8 - 1.6 * (1.0 - exp(-($time - 2400e-9) / 5e-9))}]
+    } elseif {$time > 300e-9} {
+        set value [expr {0.8 * (1.0 - exp(-($time - 300e-9) / 5e-9))}]
+    }
+    lappend lines [format "%.6e %.9e" $time $value]
+}
+write_file [file join $work drawn settling settling.txt] "[join $lines \n]\n"
+set files [plots::settling [file join $work drawn settling] ss_100C "test case" $work]
+truth "settling plots" [expr {[lmap path $files {file tail $path}] eq {settling_ss_100C.png settling_error_ss_100C.png}}] $files
+truth "settling title names the corner" \
+    [expr {[dict get $plots::titles [lindex $files 0]] eq "Full-scale steps into hold (ss_100C, test case)"}] [dict get $plots::titles [lindex $files 0]]
+truth "settling error title names the corner" \
+    [expr {[dict get $plots::titles [lindex $files 1]] eq "Settling error (ss_100C, test case)"}] [dict get $plots::titles [lindex $files 1]]
 
 summary plots_test

@@ -129,7 +129,7 @@ Other targets are listed in the following table.
 | `make sweep` | runs the model bench at tt, ss and ff and, from each corner's parameters, the model's full linearity (4096-level ramp) and 16384-sample spectrum at the three input CMs with `model/sweep.tcl`, outside CI (results in `doc/sweep.rst`) |
 | `make crossings` | runs each block's shortest bench at the crossed corners of `crossings/crossings.toml`, outside CI (results in `doc/crossings.rst`) |
 | `make powerup` | runs the whole circuit from a 1 us supply ramp at tt, ss and ff with `records/powerup.toml`, outside CI (results in `doc/powerup.rst`) |
-| `make plots` | draws the datasheet plots in `doc/` with `scripts/plots.tcl` from the linearity and settling runs at tt and the model's spectra (`RUN_NAME`, `LINEARITY_RUNS`, `SETTLING_RUN` and `MODEL_RUN` name another run) |
+| `make plots` | draws the datasheet plots in `doc/` with `scripts/plots.tcl` from the linearity and settling runs and the model's spectra at `PLOT_CORNER` (tt by default), which every title names (`RUN_NAME`, `LINEARITY_RUNS`, `SETTLING_RUN` and `MODEL_RUN` name another run) |
 
 `.ci/run` does what CI does: it installs what is missing, builds the logic
 and the layouts, runs `make test`, runs `signoff run` on every configuration
