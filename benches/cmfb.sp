@@ -52,7 +52,7 @@ xdut  out_p out_n vcm vbcm cmc reset phi1 phi1_b phi2 phi2_b vdd 0 cmfb
 
 * vbcm from the bias block, a schematic fixture here that rinth.toml judges,
 * so that the refresh switches see its level and source impedance
-xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd 0 bias
+xbias vbp vbpc vbnc vbtail vbcm vbdac vdd 0 bias
 
 * The six common-mode sink gates of the OTA, as in ota.spice (5/1, 10 uA
 * each). Their drains sit at vsink, below the n cascodes, so they stay

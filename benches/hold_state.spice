@@ -77,9 +77,9 @@ rcode5 code5_src code5 {rdrive}
 * Core
 * ----------------------------------------------------------------------------
 xsampler mux_p mux_n x_p x_n out_p out_n vcm p1 p1_b p1e p1e_b p2 p2_b vdd vss sampler
-xota x_n x_p ota_out_p ota_out_n cmc_ota trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss ota
+xota x_n x_p ota_out_p ota_out_n cmc_ota trim_p trim_n vbp vbpc vbnc vbtail vdd vss ota
 xcmfb out_p out_n vcm vbcm cmc logic0 p1 p1_b p2 p2_b vdd vss cmfb
-xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss bias
+xbias vbp vbpc vbnc vbtail vbcm vbdac vdd vss bias
 xtrim code0 code1 code2 code3 code4 code5 vbdac vcm trim_p trim_n vdd vss trim_dac
 cwire_out_p out_p vss 25f
 cwire_out_n out_n vss 25f

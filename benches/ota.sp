@@ -34,8 +34,8 @@ rreset   reset_s  reset  100
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd_bias 0 bias
-xota  in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd_ota 0 ota
+xbias vbp vbpc vbnc vbtail vbcm vbdac vdd_bias 0 bias
+xota  in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbtail vdd_ota 0 ota
 xcmfb out_p out_n vcm vbcm cmc_fb reset phi1 phi1_b phi2 phi2_b vdd_cmfb 0 cmfb
 
 * trim DAC at mid code
@@ -89,7 +89,7 @@ ecm    cm_dc 0 value={v(vbcm) + 0.5*(v(out_p) + v(out_n)) - v(vcm)}
 ldc_cm cm_dc cmc_fb 1T
 
 .nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(in_p)=0.9 v(in_n)=0.9 v(plate)=0.9
-.nodeset v(vbp)=0.65 v(vbpc)=0.3 v(vbnc)=1.0 v(vbn)=0.7 v(vbcm)=0.68 v(vbtail)=0.75 v(vbdac)=0.78 v(xbias.nref)=0.7 v(xbias.su)=0
+.nodeset v(vbp)=0.65 v(vbpc)=0.3 v(vbnc)=1.0 v(vbcm)=0.68 v(vbtail)=0.75 v(vbdac)=0.78 v(xbias.nref)=0.7 v(xbias.su)=0
 
 * ----------------------------------------------------------------------------
 * Replicas for the saturation check
@@ -98,7 +98,7 @@ ldc_cm cm_dc cmc_fb 1T
 * a replica with the size of ota.spice, whose terminals copy the OTA's node
 * voltages through unity VCVS. The copies draw nothing from the OTA, and the
 * replica sees the same bias, body voltage, corner and temperature, so its
-* vds and vdsat are those of the device it copies. The three cmc sinks of a
+* vds and vdsat are those of the device it copies. The four cmc sinks of a
 * side share their terminals and one replica.
 ec_in_p   c_in_p   0 in_p        0 1
 ec_in_n   c_in_n   0 in_n        0 1
@@ -113,7 +113,6 @@ ec_cmc    c_cmc    0 cmc         0 1
 ec_vbp    c_vbp    0 vbp         0 1
 ec_vbpc   c_vbpc   0 vbpc        0 1
 ec_vbnc   c_vbnc   0 vbnc        0 1
-ec_vbn    c_vbn    0 vbn         0 1
 ec_vbtail c_vbtail 0 vbtail      0 1
 ec_vdd    c_vdd    0 vdd_ota     0 1
 
@@ -126,8 +125,6 @@ xr_pc_p  c_out_p  c_vbpc   c_trim_p c_vdd sky130_fd_pr__pfet_01v8     w=80  l=1 
 xr_pc_n  c_out_n  c_vbpc   c_trim_n c_vdd sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
 xr_nc_p  c_out_p  c_vbnc   c_sink_p 0     sky130_fd_pr__nfet_01v8     w=20  l=1   nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
 xr_nc_n  c_out_n  c_vbnc   c_sink_n 0     sky130_fd_pr__nfet_01v8     w=20  l=1   nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
-xr_sn_p  c_sink_p c_vbn    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr_sn_n  c_sink_n c_vbn    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xr_sc_p  c_sink_p c_cmc    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xr_sc_n  c_sink_n c_cmc    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -164,8 +161,6 @@ let sat_min = min(sat_min, abs(@m.xr_pc_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@
 let sat_min = min(sat_min, abs(@m.xr_pc_n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_pc_n.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_min = min(sat_min, abs(@m.xr_nc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_nc_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_min = min(sat_min, abs(@m.xr_nc_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_nc_n.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xr_sn_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sn_p.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_min = min(sat_min, abs(@m.xr_sn_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sn_n.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_min = min(sat_min, abs(@m.xr_sc_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sc_p.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_min = min(sat_min, abs(@m.xr_sc_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_sc_n.msky130_fd_pr__nfet_01v8[vdsat]))
 let op_out_p_v       = v(out_p)

@@ -28,8 +28,8 @@ rphi2b  vdd    phi2_b 100
 * ----------------------------------------------------------------------------
 * Bias and its loads
 * ----------------------------------------------------------------------------
-xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd 0 bias
-xota  vcm vcm out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd 0 ota
+xbias vbp vbpc vbnc vbtail vbcm vbdac vdd 0 bias
+xota  vcm vcm out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbtail vdd 0 ota
 xcmfb out_p out_n vcm vbcm cmc reset phi1 phi1_b phi2 phi2_b vdd 0 cmfb
 
 * trim DAC gates on vbdac, replica tail mirror and unit sources (estimate)

@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.spice    constant-gm reference and cascoded bias mirrors
 * ============================================================================
-.subckt bias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss
+.subckt bias vbp vbpc vbnc vbtail vbcm vbdac vdd vss
 
 * ----------------------------------------------------------------------------
 * Constant-gm core
@@ -56,21 +56,12 @@ xncb   vbnc   vbnc   ncb_m  vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  
 xncb_b ncb_m  vbnc   vss    vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 nf=1 ad=0.203 as=0.203 pd=1.98  ps=1.98
 
 * ----------------------------------------------------------------------------
-* Sink replica (vbn)
-* ----------------------------------------------------------------------------
-* one OTA sink finger at 10 uA, cascode at the OTA cascode density
-xbn_s  bn_s   vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbn_c  vbn    vbpc   bn_s   vdd sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbn_nc vbn    vbnc   bn_m   vss sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
-xbn_n  bn_m   vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-
-* ----------------------------------------------------------------------------
 * Sink replica (vbcm)
 * ----------------------------------------------------------------------------
-* Two copies of one cmc finger at 10 uA, the same as the vbn finger, because
-* the trim DAC returns its common current and the sinks carry the full 40 uA.
-* Any error of vbcm moves the held output CM one for one, and two copies cut
-* the share of a single PMOS source and NMOS finger by the square root of 2.
+* Two copies of one cmc finger at 10 uA, because the trim DAC returns its
+* common current and the sinks carry the full 40 uA. Any error of vbcm moves
+* the held output CM one for one, and two copies cut the share of a single
+* PMOS source and NMOS finger by the square root of 2.
 xbc_s1   bc_s1   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 xbc_c1   vbcm    vbpc    bc_s1   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
 xbc_nc1  vbcm    vbnc    bc_m1   vss  sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -83,11 +74,11 @@ xbc_n2   bc_m2   vbcm    vss     vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=
 * ----------------------------------------------------------------------------
 * Tail replica (vbtail)
 * ----------------------------------------------------------------------------
-* Sixteen copies of one tail finger at 10 uA. The tail's 150 uA a side is set
-* against the 40 uA of the output branch, so a single PMOS source here moved
-* the held output CM by about 7 mV for each mV of its mismatch, the largest
-* share of the CM spread. Sixteen copies cut that share by the square root of
-* 16; eight left 15.4 mV in one of 10 samples at ss against the 15 mV row.
+* Eight copies of one tail finger at 10 uA. The tail's 150 uA a side is set
+* against the 40 uA of the output branch, so a single PMOS source here moves
+* the held output CM by several mV for each mV of its mismatch. Eight copies
+* cut that share by the square root of 8, and sixteen were not needed once
+* the CMFB took every sink finger and the refresh capacitors grew.
 xbt_s1   bt_s1   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
 xbt_c1   vbtail  vbpc    bt_s1   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
 xbt_nc1  vbtail  vbnc    bt_m1   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
@@ -120,38 +111,6 @@ xbt_s8   bt_s8   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=
 xbt_c8   vbtail  vbpc    bt_s8   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
 xbt_nc8  vbtail  vbnc    bt_m8   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
 xbt_n8   bt_m8   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s9   bt_s9   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c9   vbtail  vbpc    bt_s9   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc9  vbtail  vbnc    bt_m9   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n9   bt_m9   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s10   bt_s10   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c10  vbtail  vbpc    bt_s10   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc10 vbtail  vbnc    bt_m10   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n10  bt_m10   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s11   bt_s11   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c11  vbtail  vbpc    bt_s11   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc11 vbtail  vbnc    bt_m11   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n11  bt_m11   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s12   bt_s12   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c12  vbtail  vbpc    bt_s12   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc12 vbtail  vbnc    bt_m12   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n12  bt_m12   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s13   bt_s13   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c13  vbtail  vbpc    bt_s13   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc13 vbtail  vbnc    bt_m13   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n13  bt_m13   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s14   bt_s14   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c14  vbtail  vbpc    bt_s14   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc14 vbtail  vbnc    bt_m14   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n14  bt_m14   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s15   bt_s15   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c15  vbtail  vbpc    bt_s15   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc15 vbtail  vbnc    bt_m15   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n15  bt_m15   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
-xbt_s16   bt_s16   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58
-xbt_c16  vbtail  vbpc    bt_s16   vdd  sky130_fd_pr__pfet_01v8 w=20  l=1 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
-xbt_nc16 vbtail  vbnc    bt_m16   vss  sky130_fd_pr__nfet_01v8 w=5   l=1 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58
-xbt_n16  bt_m16   vbtail  vss     vss  sky130_fd_pr__nfet_01v8 w=24  l=4 nf=1 ad=6.96  as=6.96  pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Trim DAC reference (vbdac)

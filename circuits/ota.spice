@@ -1,7 +1,7 @@
 * ============================================================================
 * ota.spice    folded-cascode OTA with LVT input pair
 * ============================================================================
-.subckt ota in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss
+.subckt ota in_p in_n out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbtail vdd vss
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
@@ -17,7 +17,7 @@ xin_n  trim_p in_n   tail   vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=
 * of single fingers, which moves the output CM. L = 4 um keeps the current
 * within about 1 % over the 0.23 to 0.30 V of Vds that the tail sees.
 * m shares one mismatch draw, which only moves the CM.
-xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=30
+xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=30 m=30
 
 * ----------------------------------------------------------------------------
 * PMOS folding sources and cascodes
@@ -37,13 +37,14 @@ xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6 
 xnc_p  out_p  vbnc   sink_p vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 xnc_n  out_n  vbnc   sink_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 
-* one 10 uA finger on vbn, three on cmc (the trim DAC returns its common current)
-* so that the CMFB has most of the sink gm
-xsn_p  sink_p vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* four 10 uA fingers a side, all on cmc (the trim DAC returns its common
+* current). The held output CM error from a current mismatch is that current
+* over the sink gm on cmc, so the CMFB gets all of it.
+xsn_p  sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_p1 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_p2 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_p3 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsn_n  sink_n vbn    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsn_n  sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_n1 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_n2 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_n3 sink_n cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

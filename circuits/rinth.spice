@@ -38,9 +38,9 @@ xmux_n7 in_n7 mux_n en7 p2_b vdd vss mux_switch
 * ----------------------------------------------------------------------------
 * The OTA inverts from in_n to out_p, so x_p goes to in_n for negative feedback through Cf.
 xsampler mux_p mux_n x_p x_n out_p out_n vcm p1 p1_b p1e p1e_b p2 p2_b vdd vss sampler
-xota x_n x_p out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbn vbtail vdd vss ota
+xota x_n x_p out_p out_n cmc trim_p trim_n vbp vbpc vbnc vbtail vdd vss ota
 xcmfb out_p out_n vcm vbcm cmc reset p1 p1_b p2 p2_b vdd vss cmfb
-xbias vbp vbpc vbnc vbn vbtail vbcm vbdac vdd vss bias
+xbias vbp vbpc vbnc vbtail vbcm vbdac vdd vss bias
 xtrim code0 code1 code2 code3 code4 code5 vbdac vcm trim_p trim_n vdd vss trim_dac
 
 * ----------------------------------------------------------------------------
@@ -83,7 +83,6 @@ cwire_reset reset vss 15f
 cwire_vbp    vbp    vss 15f
 cwire_vbpc   vbpc   vss 15f
 cwire_vbnc   vbnc   vss 15f
-cwire_vbn    vbn    vss 15f
 cwire_vbtail vbtail vss 15f
 cwire_vbcm   vbcm   vss 15f
 cwire_vbdac  vbdac  vss 15f

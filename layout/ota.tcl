@@ -325,14 +325,14 @@ row nfet_01v8_lvt 4 0.5 $y_pair_a [list \
 # ----------------------------------------------------------------------------
 # NMOS sinks and cascodes
 # ----------------------------------------------------------------------------
-# Sinks AABBAABB sharing vss, one vbn finger a side at point-symmetric places.
+# Sinks AABBAABB sharing vss, every finger on cmc.
 set dummy_vss [list 1 {vss vss} {=vss}]
 row nfet_01v8 5 1 $y_sink [list \
     $dummy_vss \
     [list 8 {vss sink_n vss sink_p vss sink_n vss sink_p vss} \
-            {cmc vbn cmc cmc cmc cmc vbn cmc}] \
+            {cmc cmc cmc cmc cmc cmc cmc cmc}] \
     $dummy_vss] \
-    {sink_n -1.5 vss 0.0 sink_p 1.5} {cmc top vbn bottom} \
+    {sink_n -1.5 vss 0.0 sink_p 1.5} {cmc top} \
     [list vss [list -$x_ring $x_ring] sink_n [list -$x_sink] sink_p [list $x_sink]]
 
 set cascode_n [list 2 {sink_n out_n sink_n} {vbnc vbnc}]
@@ -443,7 +443,6 @@ set ports [list \
     vbp    metal2 0.0                 [expr {$y_psrc + 9.1}] \
     vbpc   metal2 0.0                 [expr {$y_pcas - 6.1}] \
     vbnc   metal2 0.0                 [expr {$y_ncas + 3.6}] \
-    vbn    metal2 [expr {-1.5 * 1.29}] [expr {$y_sink - 3.6}] \
     vbtail metal2 0.0                 [expr {$y_tail - 13.1}] \
     vdd    metal1 0.0                 [expr {$y_nring1 - 0.4}] \
     vss    metal1 0.0                 [expr {$y_ring0 + 0.4}]]

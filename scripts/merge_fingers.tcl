@@ -171,7 +171,8 @@ foreach card $schematic_cards {
     lassign $nets drain gate source bulk
     set device [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model \
         w [parameter $where $parameters w ""] l [parameter $where $parameters l ""] \
-        nf [parameter $where $parameters nf 1] m [parameter $where $parameters m 1]]
+        nf [parameter $where $parameters nf 1] m [parameter $where $parameters m 1] \
+        mult [parameter $where $parameters mult 1]]
     dict lappend groups [group_key $model [dict get $device l] $gate $bulk $drain $source] $device
     lappend names [string tolower $name]
 }
@@ -276,6 +277,9 @@ dict for {key devices} $groups {
             [number [dict get $device nf]]]
         foreach key {ad as pd ps} {
             append line " $key=[number [expr {[dict get $sums $key] * $share / $copies}]]"
+        }
+        if {[dict get $device mult] != 1} {
+            append line " mult=[number [dict get $device mult]]"
         }
         if {$copies != 1} {
             append line " m=[number $copies]"

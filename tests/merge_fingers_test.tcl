@@ -83,6 +83,12 @@ near "xm4 drain area of a copy" [value $line ad] 1 1e-9
 near "xm4 source area of a copy" [value $line as] 2 1e-9
 near "xm4 source perimeter of a copy" [value $line ps] 8 1e-9
 
+# The kit scales a device's mismatch by its mult, so a merged device keeps
+# the schematic's, and a device written without one gets none.
+near "xm4 mismatch multiplier kept" [value $line mult] 3 1e-9
+set line [expr {[dict exists $merged xm1] ? [dict get $merged xm1] : ""}]
+truth "xm1 without a mismatch multiplier" [expr {[value $line mult] eq "missing"}] $line
+
 # Capacitances and other devices as extracted
 truth "wire capacitances kept" [expr {[dict exists $merged cw0] && [dict get $merged cw0] eq "Cw0 out tail 1.5e-15"
     && [dict exists $merged cw1] && [dict get $merged cw1] eq "Cw1 g1 vss 2.25e-16"}] [dict keys $merged]
