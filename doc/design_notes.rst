@@ -637,3 +637,159 @@ from the code-32 node voltages returned two, after its stepping failed. With the
 on the circuit and 5 s on the patched copy at ss, and the patched copy reads
 an SFDR of 28.95 dB at ss (model bench on a patched copy, schematic path;
 27.5 dB at tt; ff was not run by hand, only in the sign-off run).
+
+29. Bias start-up with the vbp bypass
+-------------------------------------
+
+With the 20 pF bypass of note 16 and the replica copies of note 22, the
+reference reached 5 % of its final current 9.59 us after a 1 us supply ramp
+at ss and 0 C, against a budget of 5 us (``signoff sim signoff/rinth.toml
+startup --corner ss``). Both injectors fed their current into nref. That
+current raised nref and turned ``xsu_dn`` on, so su settled where the
+injected current balanced the pull-up, and the two injectors gave only 0.24
+and 0.06 uA. vbp fell from 1.69 to 0.77 V in the 6 us after the ramp before
+the core took over, and the core then slewed the bypass on its own current
+for the last 3.6 us. These traces, and every attempt below, come from a copy
+of the ``startup`` deck as ``signoff sim`` writes it, with the start-up
+nodes saved and the bias block replaced, run with a 1 us ramp at tt (0, 27
+and 100 C) and at ss and ff (0 and 100 C). All figures of this note are from
+the schematic bias with the extracted OTA and CMFB.
+
+The following table gives each attempt with the slowest of the seven
+start-ups, the highest reference current during start-up as a share of the
+final one, and su in the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up
+     - Slowest start-up (us)
+     - Peak current / final
+     - su settled (mV)
+   * - As drawn, injectors into nref, ``xsu_dn`` 4/2, vbp injector 2/2
+     - 9.59 (ss, 0 C)
+     - 1.00
+     - 4.3 to 6.9
+   * - Injectors into nref, ``xsu_dn`` 0.8/2
+     - no start at ss, 0 C (0.9 uA), 3.59 elsewhere
+     - 1.00 where it started
+     - 28 to 41 where it started
+   * - Injectors to vss, vbp injector 0.42/1, vbpc injector 0.42/2
+     - 1.62 (ss, 100 C)
+     - 1.00
+     - 4.3 to 6.9
+   * - The same with ``xsu_dn`` 0.5/4
+     - 1.16 (ss, 0 C)
+     - 1.86
+     - 115 to 405, reference 213 ppm high at tt, 0 C
+   * - The same with ``xsu_dn`` 0.8/2
+     - 1.28 (ss, 100 C)
+     - 1.03
+     - 28 to 41, 13 pA through the vbp injector at ff, 100 C
+   * - Injectors to vss, vbp injector 0.42/2
+     - 2.28 (ss, 100 C)
+     - 1.00
+     - 4.3 to 6.9
+   * - Injectors to vss, vbp injector 2/1
+     - 1.52 (ss, 100 C)
+     - 8.96, 4.5 mA from the supply
+     - 4.3 to 6.9
+   * - Injectors to vss, vbp injector 1/1
+     - 0.96 (ss, 0 C)
+     - 1.56
+     - 4.3 to 6.9
+   * - The same with the vbpc injector 0.42/4
+     - 1.56 (ss, 100 C)
+     - 7.12, 3.9 mA from the supply
+     - 4.3 to 6.9
+   * - The same with the vbpc injector 0.42/1 (fix)
+     - 0.89 (ff, 100 C)
+     - 1.31
+     - 4.3 to 6.9
+
+A weaker ``xsu_dn`` moves the trip point towards the final current and
+speeds the start-up, but then su no longer falls far enough in the operating
+point, and at tt and 0 C the leftover injector current moved the reference.
+
+Fix: both injectors now sink to vss. The vbp injector is 1/1 (about 90 uA
+at its peak) and the vbpc injector 0.42/1 (about 25 uA), and the pull-up and
+``xsu_dn`` are unchanged. Only the core's own current now flows in nref, so
+``xsu_dn`` senses the established branch current, and the injectors charge
+the bypass until the core carries more than the pull-up (0.4 to 0.8 uA).
+The vbpc injector brings the cascodes into conduction before vbp is down,
+which trips ``xsu_dn`` before vbp overshoots. The following table gives the
+start-up on a 1 us ramp before and after (``signoff sim signoff/rinth.toml
+startup --corner tt,ss,ff``, and ``--corner tt --at temp=27`` for 27 C). A
+figure of 0 means that the reference was within 5 % when the ramp ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C, before (us)
+     - 0 C, after (us)
+     - 100 C, before (us)
+     - 100 C, after (us)
+   * - tt, 1.80 V (27 C: 6.92 before, 0 after)
+     - 7.26
+     - 0.48
+     - 6.15
+     - 0.85
+   * - ss, 1.71 V
+     - 9.59
+     - 0.75
+     - 7.82
+     - 0.79
+   * - ff, 1.89 V
+     - 5.67
+     - 0
+     - 4.97
+     - 0.89
+
+With the 1 ms ramp the reference is within 5 % before the ramp ends at every
+corner, before and after (0 us in the same runs). At ss and 0 C it enters the
+band 817.8 us into the ramp, against 909.5 us before. Five mismatch samples at
+each corner at 0 and 100 C read 0 to 0.96 us (``signoff sim
+signoff/rinth.toml startup --corner ss --samples 5 --at temp=0 --at
+ramp_time=1e-6``, and likewise for tt, ff and 100 C). Ramps of 3, 10 and
+100 us read at most 0.79 us (hand copies of the deck at tt 27 C, ss and ff).
+The supply current peaks at 0.72 mA during start-up at ss and 0 C, where it
+settles at 0.51 mA, and never above the 1.00 mA settled draw at ff and
+100 C.
+
+The start-up is off in the operating point. An ``.op`` of the hand copy with
+the supply at its DC value, before and after, at the seven conditions above
+gives the reference 0.34 to 1.49 ppm higher, every bias output within
+0.56 uV and the supply current within 1.1 nA. su sits at 4.3 to 6.9 mV and
+the injectors leak at most 3.9 and 6.1 pA (ff, 100 C). The following table
+gives the neighbouring rows before and after (``signoff sim
+signoff/rinth.toml function --corner ss --samples 0``, ``settling --corner
+ss``, ``ota --corner ss`` and ``power --corner tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - ``hold_cm`` at ss (mV)
+     - 3.7368
+     - 3.7368
+   * - ``function`` error at ss (mV)
+     - 0.7619
+     - 0.7623
+   * - ``settling`` at ss and 0 C (ns)
+     - 59.98
+     - 59.98
+   * - ``ota_gbw`` at ss and 100 C (MHz)
+     - 82.926
+     - 82.926
+   * - ``ota_margin`` at ss and 100 C (deg)
+     - 79.835
+     - 79.835
+   * - ``power`` at tt (mW)
+     - 1.5168
+     - 1.5168
+
+The power-up bench (``make powerup``) and the mismatch samples of the
+function bench were not run again.
