@@ -16,10 +16,20 @@ xcc_n3 cmc out_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcc_n4 cmc out_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * ----------------------------------------------------------------------------
-* Refresh capacitors, 1 x 50 fF per side
+* Refresh capacitors, 4 x 50 fF per side
 * ----------------------------------------------------------------------------
-xcr_p  rb_p ra_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcr_n  rb_n ra_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* The charge that the refresh switches inject, and its spread under mismatch,
+* settles on the sense capacitors as that charge over Cr, which is the held
+* output CM error. Two units a side left 9.6 mV under mismatch against 6.1 mV
+* with four; four cost about 5 ns of settling at ss against two.
+xcr_p1 rb_p ra_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_p2 rb_p ra_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_p3 rb_p ra_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_p4 rb_p ra_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_n1 rb_n ra_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_n2 rb_n ra_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_n3 rb_n ra_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcr_n4 rb_n ra_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * ----------------------------------------------------------------------------
 * Refresh switches, phi1 to vcm and vbcm, phi2 across the sense capacitors

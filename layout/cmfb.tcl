@@ -103,7 +103,7 @@ proc touch {net x} {
 set mim_pitch 7.9
 set mim_x0    5.355
 set mim_half  2.625
-set x_mid     [expr {$mim_x0 + 4.5 * $mim_pitch}]
+set x_mid     [expr {$mim_x0 + 7.5 * $mim_pitch}]
 
 # S/D channel, top track kept free
 set tracks_a {spare cmc vdd out_p out_n vcm ra vbcm rb vss reset_b}
@@ -138,9 +138,12 @@ set tap_half    13.6
 # MIM row
 # ----------------------------------------------------------------------------
 # name, top plate, bottom plate; p and n sense units alternate between the
-# refresh units, and the right half is mirrored
+# four refresh units of each side, and the right half is mirrored
 set mims {
-    cr_p  rb_p ra_p
+    cr_p1 rb_p ra_p
+    cr_p2 rb_p ra_p
+    cr_p3 rb_p ra_p
+    cr_p4 rb_p ra_p
     cc_p1 cmc  out_p
     cc_n1 cmc  out_n
     cc_p2 cmc  out_p
@@ -149,12 +152,15 @@ set mims {
     cc_n3 cmc  out_n
     cc_p4 cmc  out_p
     cc_n4 cmc  out_n
-    cr_n  rb_n ra_n
+    cr_n4 rb_n ra_n
+    cr_n3 rb_n ra_n
+    cr_n2 rb_n ra_n
+    cr_n1 rb_n ra_n
 }
 set i 0
 foreach {name top bottom} $mims {
     set x [expr {$mim_x0 + $mim_pitch * $i}]
-    set flip [expr {$i >= 5}]
+    set flip [expr {$i >= 8}]
     set side [expr {$flip ? -1 : 1}]
     device x$name $x $mim_y $flip sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85
 
