@@ -793,3 +793,63 @@ ss``, ``ota --corner ss`` and ``power --corner tt``).
 
 The power-up bench (``make powerup``) and the mismatch samples of the
 function bench were not run again.
+
+30. Output common mode under mismatch and the CMFB loop
+-------------------------------------------------------
+
+The held output CM under mismatch read 14.49, 16.25 and 14.59 mV at tt, ss
+and ff (clean-clone CI of 39c859c, merged extracted OTA and CMFB), against
+the 15 mV row and a 10 mV target before the core is drawn further. The
+stability bench gave a CM loop gain at 10 kHz of 23.2 to 28.2 dB in hold.
+
+Three causes were found, each with its own fix. Every figure below is the
+worst of 10 mismatch samples of ``signoff sim signoff/rinth.toml function
+--corner C --samples 10``, with the OTA and CMFB extracted and merged, unless
+it says otherwise.
+
+1. The OTA tail is 30 copies of a 24/4 finger, written with ``m=30``. The
+   kit scales a device's threshold mismatch by 1/sqrt(l w mult), and the
+   copies of an ``m`` instance share one draw, so the tail drew the mismatch
+   of one finger, not of the 30 fingers that are drawn. The tail now carries
+   ``mult=30`` beside ``m=30``, as the trim DAC's units already did, and
+   ``scripts/merge_fingers.tcl`` keeps a schematic device's ``mult`` in the
+   merged netlist. This corrects the simulation, not the circuit: the worst
+   sample fell from 16.25 to 10.26 mV at ss and from 14.59 to 12.53 mV at ff.
+2. A copy of the function deck at ff run for 20 periods showed cmc within
+   0.05 mV of vbcm in hold, while the output CM settled at 7.4 mV above vcm.
+   So the OTA's currents balance, and the error is the charge on the sense
+   capacitors: in steady clocking the refresh forces the sense capacitors
+   to the refresh capacitor's voltage, and every charge that the refresh
+   switches inject on the cmc side lands there as that charge over Cr. Cr
+   is now four 50 fF units a side instead of one. With the schematic CMFB,
+   ff's nominal held CM fell from 12.9 to 5.8 mV. Under mismatch, two units
+   a side gave 8.29, 9.58 and 8.63 mV at tt, ss and ff, and four units
+   gave 4.53, 5.29 and 6.06 mV, because the threshold spread of the 1/0.15
+   switches sets most of the remaining spread. Four units cost settling
+   time: 66.11 ns at ss and 0 C against 59.98 ns before and 61.36 ns with
+   two units (``settling --corner ss``). Sense capacitors of two units with
+   four refresh units failed the CMFB's own row (-2.37 mV at tt, 0 C).
+3. A current mismatch δI at the output nodes gives a CM error of about
+   δI/gm_c, where gm_c is the sink transconductance that cmc controls. The
+   loop gain does not divide it further, because the sense capacitors, not
+   an amplifier, set cmc. Every sink finger is now on cmc (four a side
+   instead of three), the vbn finger and its replica are gone, and the
+   worst sample fell from 10.26 to 9.69 mV at ss and from 12.53 to 11.04 mV
+   at ff (with fix 1, one refresh unit).
+
+The CM loop gain in hold is held near 25 dB by the summing nodes, which
+float in hold and follow the output CM through Cf. The tail's output
+conductance then loads the output CM. A copy of the stability deck in the
+track state, with the summing nodes held at vcm, gave 58.2 dB at 10 kHz
+against 26.4 dB in hold (tt, 0 C). With every sink finger on cmc and four
+refresh units it reads 26.1 to 29.6 dB in hold, its unity-gain frequency
+17.9 to 22.6 MHz against 13.5 to 13.9 MHz, and its phase margin 94.2 to
+100.3 degrees (``stability --corner tt,ss,ff``). Raising the loop gain
+further would need the summing-node CM held in hold, which the input CM
+cancellation forbids, or a tail of higher output resistance, which the
+0.2 V of tail headroom does not allow.
+
+With the three fixes the sixteen vbtail replicas were more than the CM
+needed. Eight copies read 4.53, 5.29 and 6.06 mV at tt, ss and ff (6.01 mV
+with sixteen) and save 80 uA. The row ``hold_cm_mismatch`` now holds the
+10 mV target.
