@@ -130,6 +130,10 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1438 s
      - 215 s
      - 1659 s
+   * - Tail mismatch of its 30 fingers, every sink finger on cmc, four refresh units a side, eight tail replicas, bias start-up injectors to vss (762d312), clean-clone CI with two simulations of another job beside it, rinth SIGNOFF OPEN (two rows pending, every fault caught), ota and cmfb SIGNOFF PASS; misses the 30-minute aim by 46 s under that load
+     - 1604 s
+     - 237 s
+     - 1846 s
 
 3. Where the time goes
 ----------------------

@@ -157,23 +157,17 @@ host.
 The following table gives every figure of the sign-off run at the three
 corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
 ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
-clean-clone CI run of commit ee44edc, which ran ``signoff run`` on
-``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml`` and
-ended in SIGNOFF PASS on all three, except the rows of the track path, the
-model's cross-checks, the device voltages, the SFDR, the switch rows and
-the output CM rows, which come from the clean-clone CI run of 39c859c on
-the bootstrapped track path (design notes 24 to 28). That run ended in
-SIGNOFF OPEN for ``signoff/rinth.toml``, with the held output CM under
-mismatch and the model's two track cross-checks pending, and SIGNOFF PASS
-for the OTA and the CMFB. The plots below are still those of the CI run
-of ee44edc, on the earlier track path. Where a row adds temperatures, CMs or
-mismatch samples, the worst of them is given, with the case in parentheses.
-The source column says what was simulated: "core extracted" is the whole
-circuit with the capacitance-only extraction of the drawn OTA and CMFB and
-every other block (multiplexer, sampler, bias, trim DAC, clock driver,
-control logic as kit cells) from its schematic with estimated wire loads.
-"Model" is the real-number model with the block parameters of that corner
-(section 9).
+clean-clone CI run of commit 762d312, which ran ``signoff run`` on
+``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml``. That
+run ended in SIGNOFF OPEN for ``signoff/rinth.toml``, with the model's two
+track cross-checks pending (design note 27), and SIGNOFF PASS for the OTA
+and the CMFB. Where a row adds temperatures, CMs or mismatch samples, the
+worst of them is given, with the case in parentheses. The source column says
+what was simulated: "core extracted" is the whole circuit with the
+capacitance-only extraction of the drawn OTA and CMFB and every other block
+(multiplexer, sampler, bias, trim DAC, clock driver, control logic as kit
+cells) from its schematic with estimated wire loads. "Model" is the
+real-number model with the block parameters of that corner (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -187,111 +181,111 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - Source
    * - Held error against 2 x input, 8 channels (mV)
      - 16 max
-     - 0.601
-     - 0.897
-     - 1.160
+     - 0.735
+     - 0.780
+     - 1.060
      - core extracted
    * - Offset after trim, CMs 0.3, 0.9 and 1.5 V, 10 mismatch samples (mV)
      - -1 to +1
-     - -0.262 (sample 1)
-     - +0.288 (sample 10)
-     - -0.264 (sample 9)
+     - +0.222 (sample 4)
+     - +0.226 (sample 9)
+     - -0.308 (sample 4)
      - core extracted
    * - Gain error against 2, before trim (%)
      - -0.5 to +0.5
-     - -0.006
-     - -0.044
-     - -0.004
+     - -0.034
+     - -0.037
+     - -0.056
      - core extracted
    * - Gain error, 10 mismatch samples (%)
      - -0.5 to +0.5
-     - -0.059 (sample 2)
-     - -0.096 (sample 2)
-     - -0.053 (sample 2)
+     - -0.055 (sample 6)
+     - -0.058 (sample 6)
+     - -0.079 (sample 6)
      - core extracted
    * - Static linearity, end-point line, 17 levels, share of 1.6 V (%)
      - 0.05 max
-     - 0.0047 (0.9 V CM)
-     - 0.0041 (0.3 V CM)
-     - 0.0269 (1.5 V CM)
+     - 0.0028 (1.5 V CM)
+     - 0.0044 (0.9 V CM)
+     - 0.0104 (0.9 V CM)
      - core extracted
    * - Settling of a full-scale step to 0.5 mV, from the start of hold (ns)
      - 80 max
-     - 49.8 (0 C)
-     - 59.5 (0 C)
-     - 39.6 (0 C)
+     - 49.1 (0 C)
+     - 66.1 (0 C)
+     - 38.8 (0 C)
      - core extracted
    * - Crosstalk from an off channel, 2.5 MHz full scale, 100 C (dB)
      - -60 max
-     - -88.4
      - -88.6
-     - -88.4
+     - -88.7
+     - -88.6
      - core extracted
    * - SFDR at 2.3 MHz, 1024 samples, worst of CMs 0.3, 0.9 and 1.5 V (dB)
      - 62 min
-     - 88.93
+     - 88.92
      - 87.33
-     - 79.34
+     - 79.37
      - model
    * - Model gain error against the transistors (%)
      - 0.05 max
-     - 0.0033
+     - 0.0034
+     - 0.0045
      - 0.0037
-     - 0.0041
      - model against core extracted
    * - Supply power at 5 MS/s, full-scale input (mW)
-     - 2 max
-     - 1.517
+     - 2 max; 1.5 max (budget)
+     - 1.346
      - not run
      - not run
      - core extracted
    * - Input-referred noise at 100 C, estimate from .noise (uV rms)
      - 150 max (stretch)
-     - 129.7
+     - 129.3
      - 124.8
-     - 134.8
+     - 134.5
      - core extracted
    * - Phase margin of the differential loop in hold (deg)
      - 60 min
-     - 79.0 (0 C)
-     - 79.4 (100 C)
-     - 78.3 (0 C)
+     - 80.2 (0 C)
+     - 81.8 (0 C)
+     - 79.4 (0 C)
      - core extracted
    * - Phase margin of the common-mode loop in hold (deg)
      - 45 min
-     - 96.3 (0 C)
-     - 96.7 (0 C)
-     - 96.2 (0 C)
+     - 98.4 (0 C)
+     - 96.5 (0 C)
+     - 99.1 (0 C)
      - core extracted
-   * - Bias start-up to 5 % of final current, 1 us supply ramp (us)
-     - 10 max
-     - 7.26 (0 C)
-     - 9.59 (0 C)
-     - 5.67 (0 C)
+   * - Bias start-up to 5 % of final current, 1 us and 1 ms supply ramps, 0 and 100 C (us)
+     - 10 max; 5 max (budget)
+     - 0.79 (100 C, 1 us)
+     - 0.74 (0 C, 1 us)
+     - 0.84 (100 C, 1 us)
      - bias schematic, OTA and CMFB extracted
    * - Output CM error of the first sample after reset (mV)
      - 10 max
-     - 3.52
-     - 3.74
-     - 2.40
+     - 2.18
+     - 2.60
+     - 1.72
      - core extracted
    * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
      - 15 max
+     - 2.18
+     - 2.60
      - 3.52
-     - 3.74
-     - 6.82
      - core extracted
-   * - The same, 10 mismatch samples (mV); missed, pending (design note 26)
-     - 15 max
-     - 14.49 (sample 3)
-     - 16.25 (sample 3)
-     - 14.59 (sample 2)
+   * - The same, 10 mismatch samples (mV)
+     - 10 max
+     - 4.53 (sample 4)
+     - 5.29 (sample 4)
+     - 6.06 (sample 10)
      - core extracted
    * - Trim step, input-referred (mV)
      - 0.5115 to 0.5885
-     - 0.542 to 0.570
+     - 0.542 to 0.569
      - 0.538 to 0.565
-     - 0.544 to 0.572
+     - 0.543 to 0.572
      - schematic (trim DAC)
    * - Trim reach from mid code to code 0 and to code 63, 10 mismatch samples (mV)
      - 16 min
@@ -301,21 +295,21 @@ control logic as kit cells) from its schematic with estimated wire loads.
      - schematic (trim DAC)
    * - OTA unity-gain frequency, hold-state load, 100 C (MHz)
      - 80 min
-     - 107.0
-     - 84.1
-     - 141.9
+     - 104.3
+     - 83.7
+     - 137.4
      - extracted OTA
    * - OTA phase margin, hold-state load, 100 C (deg)
      - 65 min
      - not run
-     - 79.8
+     - 81.8
      - not run
      - OTA and CMFB extracted
    * - CMFB sensed CM error at the end of phi1 (mV)
      - -2 to +2
-     - -1.85 (0 C)
-     - -1.46 (0 C)
-     - -1.59 (0 C)
+     - -1.60 (0 C)
+     - -1.35 (0 C)
+     - -1.55 (0 C)
      - extracted CMFB
    * - Largest switch on-resistance, 0.1 to 1.7 V (Ohm)
      - 200 max
@@ -386,9 +380,44 @@ control logic as kit cells) from its schematic with estimated wire loads.
 
 The unity-gain frequency of the OTA is the row of ``signoff/ota.toml``, where
 the CMFB is its schematic. The same figure with both blocks extracted in the
-whole-circuit hold load is 82.9 MHz at ss and 100 C. The logic rows run once,
+whole-circuit hold load is 82.3 MHz at ss and 100 C (row ``ota_gbw``). The logic rows run once,
 because no process corner bears on an RTL simulation, and the flow times its
 own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell libraries.
+
+The supply power splits by block as the following table gives, at tt. The
+static share of each analog block is the current into its supply pin in the
+hold state with every phase static (``signoff sim signoff/rinth.toml supply
+--corner tt`` on the circuits of 762d312, the ``supply`` bench, OTA and CMFB
+extracted). The switching share is the supply power of the ``power`` bench
+in the CI run above, less the static sum. It is drawn by the clock
+driver, the control logic, the gates of the multiplexer switches and S_in
+with their bootstrap capacitors, and the CMFB's refresh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Power (uW)
+     - Share
+   * - OTA (folding sources, tail and output branches)
+     - 725.3
+     - 53.9 %
+   * - Trim DAC (replica pair, mirrors and unit sinks)
+     - 296.4
+     - 22.0 %
+   * - Bias (constant-gm core, cascode biases, vbcm, vbtail and vbdac replicas)
+     - 286.6
+     - 21.3 %
+   * - CMFB, sampler, clock driver and multiplexer switches, static
+     - 0.03
+     - 0.0 %
+   * - Switching (clock driver, control logic, switch gates, CMFB refresh)
+     - 37.4
+     - 2.8 %
+   * - Total at 5 MS/s, full-scale input (``power`` bench)
+     - 1345.8
+     - 100 %
 
 The following plots show the held output and its error from the end-point line
 at tt for the three input CMs, from the linearity runs of the same CI run. The
@@ -407,11 +436,10 @@ and 0 C from the same CI run, and their error from the final value with the
 .. image:: settling_error_tt_0C.png
 
 The following plots show the model's output spectrum at 2.2998 MHz (1024
-samples at 5 MS/s, full scale) at ss, the corner of the lowest SFDR, for the
-three input CMs, from the model bench of the same CI run, on the earlier
-track path with pfets. There, at 0.9 V CM, the largest spur was the fifth
-harmonic of the track path, which folds to 1.50 MHz; the bootstrapped path
-removed it (design note 24).
+samples at 5 MS/s, full scale) at ff, the corner of the lowest SFDR, for the
+three input CMs, from the model bench of the same CI run. The largest spur
+is the third harmonic of the track path at 0.3 V CM, which folds to
+1.90 MHz.
 
 .. image:: spectrum_0.3.png
 
@@ -505,25 +533,27 @@ stays valid.
      - Settled output CM error
      - Source
    * - tt, 1.80 V, 27 C
-     - 7.2 us
-     - +2.67 mV
+     - 2.395 us
+     - -1.51 mV
      - core extracted
    * - ss, 1.71 V, 0 C
-     - 10.0 us
-     - -1.84 mV
+     - 2.395 us
+     - -2.43 mV
      - core extracted
    * - ff, 1.89 V, 100 C
-     - 8.2 us
-     - +11.75 mV
+     - 2.395 us
+     - +3.08 mV
      - core extracted
 
-The figures are those of ``make powerup`` on the circuits of commit bb3d33c,
-recorded in ``doc/powerup.rst`` (before KLU was set in the sign-off decks;
-the bench uses the default solver). The start-up of the bias reference sets
-the time at every corner; at ff the output common mode, which settles 11.7 mV
-above vcm, comes inside 15 mV 3.0 us after the difference is within 1 mV. A
-host must wait at least 10 us from the start of a 1 us supply ramp, the
-figure at ss (9.995 us) with no margin added, before it uses a held sample.
+The figures are those of ``make powerup`` on the circuits of commit 762d312,
+recorded in ``doc/powerup.rst`` (the bench uses ngspice's default solver).
+The bias runs and the output common mode is within 11 mV of vcm from
+1.395 us at every corner, so the release of rst_n sets the time: the first
+sample after it is valid at every corner. The start-up row puts the bias
+reference within 5 % of its final current at most 0.84 us after the end of
+a 1 us ramp (section 4). A host should release rst_n no earlier than 2 us
+after the start of a 1 us supply ramp, the case simulated, and can use the
+first held sample after that release.
 Only a release of rst_n at 2 us was simulated.
 
 7. Production trim
@@ -575,11 +605,13 @@ match their schematics in LVS. The following table gives their sizes.
      - 135.9 x 97.5 um
      - Input pair of 2 x 12 fingers of 4/0.5 um in a common-centroid quad,
        tail of 30 fingers below it, interdigitated PMOS and NMOS current
-       source rows with dummies at both ends
+       source rows with dummies at both ends, every NMOS sink finger on
+       cmc
    * - CMFB
-     - 81.5 x 26.3 um
-     - One row of 10 MIM units of 4.85 x 4.85 um at a 7.9 um pitch, p and n
-       units alternating, refresh units at the ends, switches in a row below
+     - 128.9 x 26.3 um
+     - One row of 16 MIM units of 4.85 x 4.85 um at a 7.9 um pitch, the
+       eight sense units with p and n alternating, four refresh units of
+       each side at its end, switches in a row below
 
 The following pictures show the two layouts as built by ``make layout`` and
 drawn by ``make pictures``.

@@ -431,3 +431,50 @@ and nothing covers them yet.
      - Minor
      - Open. The constraints are to carry the real loads.
      - Not covered yet.
+
+4. Margins before drawing
+-------------------------
+
+Three figures met the specification by a thin margin before the sampler and
+the multiplexer switch were to be drawn, and each would get worse once its
+block is drawn. Each now has a target of its own and a row of the project's
+that holds it in CI. The figures below are those of the clean-clone CI run
+of 762d312, with the OTA and CMFB extracted and every other block from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The bias reached 5 % of its final current 9.59 us after a 1 us
+       supply ramp at ss and 0 C, against a 5 us budget for the wake-up of
+       a power-down mode, because the start-up injectors fed nref and shut
+       themselves off before the 20 pF vbp bypass was charged.
+     - Serious
+     - The injectors sink to vss, so the shut-off senses the core's own
+       current (design note 29).
+     - Row ``startup_budget`` (5 us at every corner, 0 and 100 C, 1 us and
+       1 ms ramps) beside the specification's 10 us row.
+   * - T2
+     - The held output CM under mismatch read up to 16.25 mV (ss) against
+       the 15 mV row, while the CM loop gain in hold was 23 to 28 dB.
+     - Serious
+     - The OTA tail draws the mismatch of its 30 fingers, every sink
+       finger is on cmc, and the CMFB's refresh capacitors are four units a
+       side (design note 30). The target is 10 mV in every sample.
+     - Row ``hold_cm_mismatch``, now at 10 mV, 10 samples at tt, ss and ff.
+   * - T3
+     - The supply power at tt was 1.517 mW against a 1.5 mW budget, with
+       sixteen tail replicas costing 160 uA.
+     - Minor
+     - Eight tail replicas and no vbn replica, which the CM fixes allowed
+       (design note 30). The share of each block is printed by the
+       ``supply`` bench and given in the datasheet.
+     - Row ``power_budget`` (1.5 mW at tt) beside the specification's
+       2 mW row.

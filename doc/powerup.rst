@@ -27,13 +27,11 @@ ramp to the first valid sample after which every sample stays valid.
 ----------
 
 The following table gives the figures of ``make powerup`` (``signoff sim
-records/powerup.toml -j 3 powerup``) on the circuits and bench of commit
-bb3d33c: the resized track switches (note 18 of the design notes), sixteen
-tail replicas in the bias (note 22), the wire loads of note 23, and the step
-capped at 1 ns as in the
-sign-off decks, with ngspice's default solver (Sparse 1.3). The time at which
-the differential output alone first lies within 1 mV is given beside it,
-because the output common mode settles last at ff.
+records/powerup.toml -j 3 powerup``) on the circuits of commit 762d312: the
+bias start-up injectors that sink to vss (note 29 of the design notes), the
+CMFB with four refresh units a side, every OTA sink finger on cmc and eight
+tail replicas (note 30). The time at which the differential output alone
+first lies within 1 mV is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -45,44 +43,42 @@ because the output common mode settles last at ff.
      - Settled CM error
      - Wall time
    * - tt, 1.80 V, 27 C
-     - 7.195 us
-     - 6.795 us
-     - 599.52 mV
-     - +2.67 mV
-     - 22.8 min
+     - 2.395 us
+     - 2.395 us
+     - 599.37 mV
+     - -1.51 mV
+     - 26.1 min
    * - ss, 1.71 V, 0 C
-     - 9.995 us
-     - 9.795 us
-     - 599.24 mV
-     - -1.84 mV
-     - 22.1 min
+     - 2.395 us
+     - 2.395 us
+     - 599.38 mV
+     - -2.43 mV
+     - 26.1 min
    * - ff, 1.89 V, 100 C
-     - 8.195 us
-     - 5.195 us
-     - 599.56 mV
-     - +11.75 mV
-     - 22.3 min
+     - 2.395 us
+     - 2.395 us
+     - 599.26 mV
+     - +3.08 mV
+     - 26.1 min
 
-The bias reference sets the time at every corner. Until it runs, the held
-difference sits near -60 mV against the 600 mV expected, and it stays
-within 1 mV from the sample at which the tail bias (vbtail) passes about
-0.61 V at tt, 0.65 V at ss and 0.61 V at ff. The output common mode, which
-swings by up to 870 mV while the bias starts, comes inside 15 mV two periods
-later at tt and one at ss. At ff it is inside 15 mV at 5.195 us,
-rises to 31 mV above vcm by 6.0 us, and decays towards its settled 11.7 mV
-slowly enough that it is back inside 15 mV only at 8.195 us, 15 periods
-after the difference. The
-``startup`` row puts the reference within 5 % of its final current 9.59 us
-after the end of the ramp at ss and 0 C (``signoff sim`` of the same
-circuits); the first valid sample at 9.995 us from the start of the ramp
-comes from the reference being close enough before it reaches 5 %.
+The release of rst_n now sets the time at every corner. The bias runs and
+the output common mode, held by the CMFB's reset, is within 11 mV of vcm
+from the sample at 1.395 us (the seventh period) at every corner, before
+rst_n is released at 2 us. The first sample after the release, at
+2.395 us, is within 1 mV of the settled difference, and its CM is within
+4.6 mV of vcm.
+A release earlier than 1.2 us after the start of the ramp was not simulated.
 
-The three corners ran at once, with nothing else on the machine.
+The three corners ran at once, beside the crossed-corner runs and two
+simulations of another job (three cores each at most).
 
-A run on the circuits of 0e3302f, before the wire loads, gave 7.195, 9.995
-and 7.995 us, with settled CM errors of +2.49, -1.82 and +11.42 mV.
-
-An earlier run, at commit 66b27e4 with the circuits of 96bb7f6 (before the
-resized track switches and the bias replicas) and a 0.2 ns step cap, gave
-7.595, 9.995 and 6.595 us, with settled CM errors of -0.56, -4.11 and
-+7.03 mV.
+The earlier runs, with the start-up of note 29 not yet in place, follow.
+On the circuits of bb3d33c (sixteen tail replicas, the wire loads of note
+23, one refresh unit a side) the first valid sample came at 7.195, 9.995
+and 8.195 us at tt, ss and ff, set by the bias start-up, with settled CM
+errors of +2.67, -1.84 and +11.75 mV. On the circuits of 0e3302f, before the
+wire loads, it came at 7.195, 9.995 and 7.995 us, with settled CM errors of
++2.49, -1.82 and +11.42 mV. At commit 66b27e4 with the circuits of 96bb7f6
+(before the resized track switches and the bias replicas) and a 0.2 ns step
+cap, it came at 7.595, 9.995 and 6.595 us, with settled CM errors of -0.56,
+-4.11 and +7.03 mV.

@@ -38,10 +38,12 @@ block (mux switches, sampler, bias, trim DAC, clock driver, and the control
 logic as kit cells) is simulated from its schematic with estimated wire
 loads. The mux switches and the input switches S_in are bootstrapped LVT
 nfets with 5 V devices on the boosted nodes (`doc/design_notes.rst`, notes
-24 to 28). The SFDR comes from the real-number model (`model/rinth.sv`)
+24 to 28). The bias starts within 0.84 us of a 1 us supply ramp (note 29),
+and the held output common mode stays within 6.1 mV of vcm under mismatch
+(note 30). The SFDR comes from the real-number model (`model/rinth.sv`)
 with the block parameters of each corner. The figures below are those of
-`build/signoff/rinth/spec/table.md` from the clean-clone CI run of 39c859c
-(`.ci/run` with an empty HOME), with three missed rows in
+`build/signoff/rinth/spec/table.md` from the clean-clone CI run of 762d312
+(`.ci/run` with an empty HOME), with two missed rows in
 `signoff/pending`: it ended in SIGNOFF OPEN for `signoff/rinth.toml`, every
 planted fault caught, and SIGNOFF PASS for the OTA and the CMFB. "Worst" is over the corners that
 the row names (tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that
@@ -50,51 +52,53 @@ the row adds) and over its mismatch samples. The datasheet
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.726 mV | tt | met |
-| function: the same at every corner | ≤ 16 mV | 1.044 mV | ff | met |
-| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | −0.356 mV | ff, sample 1 | met |
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.735 mV | tt | met |
+| function: the same at every corner | ≤ 16 mV | 1.060 mV | ff | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | −0.308 mV | ff, sample 4 | met |
 | gain_error (extracted OTA and CMFB) | ±0.5 % | −0.056 % | ff | met |
-| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0110 % | ff, 1.5 V CM | met |
-| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 59.98 ns | ss, 0 C | met |
+| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0104 % | ff, 0.9 V CM | met |
+| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 66.12 ns | ss, 0 C | met |
 | crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.6 dB | ff, 100 C | met |
-| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 79.34 dB | ff | met |
-| power at 5 MS/s | ≤ 2 mW | 1.517 mW | tt | met |
-| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 136.2 uV | ff, 100 C | met |
-| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0041 % | ff | met |
-| stability_dm, phase margin in hold | ≥ 60 deg | 78.5 deg | ff, 0 C | met |
-| stability_cm, phase margin in hold | ≥ 45 deg | 98.1 deg | tt, 0 C | met |
-| startup of the bias | ≤ 10 us | 9.59 us | ss, 0 C, 1 us ramp | met |
+| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 79.37 dB | ff | met |
+| power at 5 MS/s | ≤ 2 mW | 1.346 mW | tt | met |
+| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 134.5 uV | ff, 100 C | met |
+| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0045 % | ss | met |
+| stability_dm, phase margin in hold | ≥ 60 deg | 79.4 deg | ff, 0 C | met |
+| stability_cm, phase margin in hold | ≥ 45 deg | 96.5 deg | ss, 0 C | met |
+| startup of the bias, 1 us and 1 ms ramps | ≤ 10 us | 0.84 us | ff, 100 C, 1 us ramp | met |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 | RTL in Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD, sky130hd | met |
 | slack_slow / slack_fast, 5 % derate | ≥ 0 ns | +1.821 / +0.507 ns | slow / fast library | met |
-| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 3.74 mV | ss | met |
-| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 6.82 mV | ff | met |
-| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 15 mV | 16.25 mV | ss, sample 3 | missed, pending |
-| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.074 % | ff, sample 6 | met |
-| ota_gbw (own) | ≥ 80 MHz | 82.9 MHz | ss, 100 C | met |
-| ota_margin (own) | ≥ 65 deg | 79.8 deg | ss, 100 C | met |
+| track_device_voltage (own): margin of every track-path device to the kit's voltage limits | ≥ 0 V | 0.0094 V | ff | met |
+| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −117.8 / −98.4 dB | ss 0.3 V CM | met |
+| track_hd_max (own): largest of HD2 to HD7 in the same run | ≤ −65 dB | −98.4 dB (HD3) | ss, 0.3 V CM | met |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 2.60 mV | ss | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 3.52 mV | ff | met |
+| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 10 mV | 6.06 mV | ff, sample 10 | met |
+| startup_budget (own): the start-up row within the wake-up budget | ≤ 5 us | 0.84 us | ff, 100 C, 1 us ramp | met |
+| power_budget (own): the power row within the design budget | ≤ 1.5 mW | 1.346 mW | tt | met |
+| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.079 % | ff, sample 6 | met |
+| ota_gbw (own) | ≥ 80 MHz | 82.3 MHz | ss, 100 C | met |
+| ota_margin (own) | ≥ 65 deg | 81.8 deg | ss, 100 C | met |
 | switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 38.7 Ohm | ss, 0 C | met |
 | reset_switch_resistance (own), S_x and S_o at 0.9 V | ≤ 200 Ohm | 150.1 Ohm | ss, 0 C | met |
 | switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 0.06 Ohm | ss, 0 C | met |
 | mux_isolation (own), off T-switch at 2.5 MHz | ≤ −80 dB | −135.3 dB | ff, 100 C | met |
-| trim_step (own) | 0.5115 to 0.5885 mV | 0.538 to 0.572 mV | ss 0 C / ff 100 C | met |
-| trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
-| track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −117.8 / −98.4 dB | ss 0.3 V CM | met |
-| track_hd_max (own): largest of HD2 to HD7 in the same run | ≤ −65 dB | −98.4 dB (HD3) | ss, 0.3 V CM | met |
 | model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 5.30 dB | ss | missed, pending |
 | model_track_hd_max (own): the same on the largest harmonic | ≤ 3 dB | 5.30 dB | ss | missed, pending |
-| track_device_voltage (own): margin of every track-path device to the kit's voltage limits | ≥ 0 V | 0.0094 V | ff | met |
+| trim_step (own) | 0.5115 to 0.5885 mV | 0.538 to 0.572 mV | ss 0 C / ff 100 C | met |
+| trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
 
 The drawn blocks have one row each on the extracted block alone, in the
 same run.
 
 | Configuration, row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 84.1 MHz | ss, 100 C | met |
-| `cmfb.toml`, cm_error: sensed CM error at the end of phi1 | ±2 mV | −1.85 mV | tt, 0 C | met |
+| `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 83.7 MHz | ss, 100 C | met |
+| `cmfb.toml`, cm_error: sensed CM error at the end of phi1 | ±2 mV | −1.60 mV | tt, 0 C | met |
 
-The OTA measures 135.9 x 97.5 um and the CMFB 81.5 x 26.3 um. Four planted
+The OTA measures 135.9 x 97.5 um and the CMFB 128.9 x 26.3 um. Four planted
 faults are caught in the same run: a feedback capacitor drawn too large
 (`tests/faults/cf_oversize.patch`) by the gain row, S_in left unboosted on one
 side only (`tests/faults/s_in_unboosted_p.patch`, the positive S_in's gate on
