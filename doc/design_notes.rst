@@ -637,3 +637,147 @@ from the code-32 node voltages returned two, after its stepping failed. With the
 on the circuit and 5 s on the patched copy at ss, and the patched copy reads
 an SFDR of 28.95 dB at ss (model bench on a patched copy, schematic path;
 27.5 dB at tt; ff was not run by hand, only in the sign-off run).
+
+29. Supply ripple on the held output
+------------------------------------
+
+``benches/psrr.sp`` holds channel 0 at a constant input (0.4 V differential
+at 0.9 V CM through 1 kOhm a side, parameter ``vdiff``) with the phases
+running, and turns ``vsupply`` into a 10 mV sine at 1 MHz by ``alter`` before
+the transient. It runs twice in one session, without and with the ripple,
+and reads the held differential output and the held output common mode at
+195 ns of 30 periods from 995 ns. Only the difference of the two runs is
+fitted, because the held common mode is still settling from the release of
+reset by 0.5 to 4 mV over those samples, and not along a straight line. The
+ripple is a fifth of the sample rate, so the held samples repeat every five
+periods. The difference is fitted by least squares to an offset, a ramp and
+a 1 MHz sine, whose amplitude is printed (``held_ripple_uv``,
+``cm_ripple_uv``). Half the peak-to-peak of five samples a period would read
+0.81 to 0.95 of that amplitude, depending on where they fall. The samples
+scatter about the fit by 0.02 to 5 uV rms, more with the larger output, and
+the fit over 30 samples reads the amplitude to about 1 uV. The supply node
+carries the full 10 mV (``vdd_ripple_mv``). No row gates the figures.
+
+Every figure below is from ``signoff sim -j 1 signoff/rinth.toml psrr
+--corner tt``, with ``--schematic`` where the table says schematic and
+``--at vdiff=0`` for the 0 V input. On older commits the run was made in a
+scratch worktree of the commit, with the deck of this note copied in and its
+``[[bench]]`` entry added to that commit's ``rinth.toml``. Nothing was drawn
+at 1f495a0. At c88d935 the sign-off command extracted the OTA and CMFB from
+their GDS, and on the current circuits (aa1afc6) the merged extracted
+netlists were used after ``make control`` and ``make -j 2 layout``. The held
+ripple with 0.4 V differential input was as follows (uV, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Circuits
+     - Held ripple
+     - CM ripple
+   * - 1f495a0
+     - schematic
+     - 52.35
+     - 137.7
+   * - ace78ce
+     - schematic
+     - 51.20
+     - 139.3
+   * - 09c9cd9 (merges 4bec065)
+     - schematic
+     - 29.77
+     - 150.6
+   * - 816d7eb
+     - schematic
+     - 29.43
+     - 151.6
+   * - 01d6641
+     - schematic
+     - 30.83
+     - 143.4
+   * - 0e3302f
+     - schematic
+     - 29.57
+     - 85.3
+   * - ee44edc
+     - schematic
+     - 28.55
+     - 73.8
+   * - aa1afc6
+     - schematic
+     - 10.65
+     - 104.3
+   * - aa1afc6
+     - extracted OTA and CMFB
+     - 12.49
+     - 254.6
+
+At 0.4 V two changes moved the figure, and both lowered it. The resized
+switches of 4bec065 took it from 51.2 to 29.8 uV, and the bootstrapped track
+path of 70dff09 from 28.6 to 10.6 uV (the circuits of 70dff09 and aa1afc6
+differ only in comments). From 09c9cd9 to ee44edc, across the vbp bypass
+(01d6641), the tail replicas (1becd7e, 0e3302f) and the wire loads
+(ee44edc), no commit tested moved it by more than 1.4 uV. On the circuits
+before 70dff09 the held tone led vdd at the sampling edge (94 ns) by 73 to
+91 degrees (a fit of the samples that the runs print), so it followed the
+slope of vdd. That is a current from vdd
+through capacitance of the track path into the 1 kOhm sources, whose share
+that differs between the sides is sampled. With channel 0 driven through
+1 Ohm in place of 1 kOhm (a copy of the deck), 1f495a0 read 12.7 uV instead
+of 52.3 uV, while aa1afc6 read 10.7 against 10.6 uV (schematic). The
+devices that carried the current were not split further. On the early
+circuits the pfets of the mux gates (300 um), S_in (160 um) and S_sh
+(240 um) sat in wells at vdd, and the nfet gates were driven from vdd
+throughout track. 4bec065 cut those pfets to 60 to 100 um, and 70dff09
+removed every pfet from the path and holds the nfet gates on their
+bootstrap capacitors in track. What sets the remaining 11 uV, found on the
+oldest and the current circuits alike, was not traced, but it does not
+depend on the source resistance.
+
+With 0 V differential input the figure rose, because of the drawn OTA. The
+held ripple with 0 V input was as follows (uV, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Circuits
+     - Held ripple
+     - CM ripple
+   * - 1f495a0
+     - schematic
+     - 0.58
+     - 145.1
+   * - c88d935
+     - extracted OTA and CMFB
+     - 3.47
+     - 35.0
+   * - aa1afc6
+     - schematic
+     - 0.34
+     - 118.1
+   * - aa1afc6
+     - extracted OTA, schematic CMFB
+     - 2.53
+     - 124.2
+   * - aa1afc6
+     - extracted OTA and CMFB
+     - 2.81
+     - 262.3
+
+The OTA-only row comes from a copy of ``rinth.toml`` without the CMFB's
+layout keys. The drawn OTA turns part of the supply ripple into a
+difference, and the drawn CMFB doubles the common-mode ripple of the
+current circuits. An earlier measurement gave 1.1 uV at 1f495a0 and 7.3 uV
+on the current circuits, but its input and its reading of the tone are not
+recorded. This deck does not reproduce either figure at 0.4 V, and at 0 V
+it gives a rise of the same order (0.58 to 2.81 uV), which the drawn OTA
+explains.
+
+Nothing needs to change. The largest held ripple, 12.5 uV for 10 mV on vdd
+with the extracted OTA and CMFB, is about 1/60 of half an LSB of 10 bits
+over ±800 mV (0.78 mV), and the common mode is rejected by the differential
+ADC. The bench stays a record. Not run: ss and ff, other ripple frequencies
+and amplitudes, other input CMs, the extracted layouts of the commits
+between c88d935 and aa1afc6, and the OTA and CMFB layouts at 0.4 V on their
+own.
