@@ -180,3 +180,129 @@ run again with the new sizes.
      - -120.3
      - -107.0
      - -115.8
+3. Run on the circuits of 762d312
+---------------------------------
+
+The whole set was run again once the bias start-up (note 29 of the design
+notes) and the CMFB changes of note 30 were in, on the circuits of commit
+762d312 (``signoff sim crossings/crossings.toml`` with ``-j 3``, the same
+benches as ``make crossings``), with the bootstrapped track path of notes 24
+to 28. The OTA and CMFB are extracted and merged, every other block is its
+schematic. The following table gives its figures, in the layout of the
+table of section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit
+     - ss_hot
+     - ff_cold_low
+     - ss_passive_low
+     - ff_passive_high
+   * - ``sampler``, largest switch resistance
+     - 200 Ohm
+     - 53.5
+     - 32.4
+     - 43.8
+     - 34.4
+   * - ``sampler``, S_x and S_o at 0.9 V
+     - 200 Ohm
+     - 119.2
+     - 71.5
+     - 150.1
+     - 62.4
+   * - ``isolation``, off T-switch at 2.5 MHz
+     - -80 dB
+     - -139.8
+     - -143.8
+     - no figure (see below)
+     - -135.3
+   * - ``track``, largest of HD2 to HD7 at 0.9 V CM
+     - -65 dB
+     - -115.2 (HD3)
+     - -118.7 (HD2)
+     - -114.2 (HD3)
+     - -112.7 (HD3)
+   * - ``ota``, unity-gain frequency
+     - 80 MHz
+     - 82.2
+     - 132.7
+     - 141.9
+     - **77.5**
+   * - ``ota``, phase margin
+     - 65 deg
+     - 81.7
+     - 78.1
+     - 79.1
+     - 80.6
+   * - ``trimstep``, step
+     - 0.5115 to 0.5885 mV
+     - 0.565
+     - 0.538
+     - 0.538
+     - 0.572
+   * - ``trimstep``, reach to code 0 and 63
+     - 16 mV
+     - 18.15, 18.09
+     - 17.43, 17.40
+     - 17.29, 17.24
+     - 18.50, 18.47
+   * - ``startup``, 1 us ramp
+     - 10 us (5 us budget)
+     - 0.73
+     - 0
+     - 0.42
+     - 0.31
+   * - ``cmfb``, sensed CM error
+     - +-2 mV
+     - -1.14
+     - -1.04
+     - -1.49
+     - -0.93
+   * - ``function``, held error
+     - 16 mV
+     - 2.04
+     - 1.01
+     - 1.20
+     - 0.78
+   * - ``function``, first-sample CM error
+     - 10 mV
+     - 0.33
+     - 2.62
+     - 2.41
+     - 3.15
+   * - ``function``, worst CM error
+     - 15 mV
+     - 1.31
+     - 2.62
+     - 2.68
+     - 3.15
+   * - ``settling``, full-scale step to 0.5 mV
+     - 80 ns
+     - 48.9
+     - not run
+     - not run
+     - 51.3
+
+Two items miss, and both are listed here rather than mended.
+
+The OTA's unity-gain frequency reads 77.5 MHz at ff_passive_high, against
+the 80 MHz budget that the plan sets at ss and 100 C (80.9 MHz in the run
+of section 2). The high-resistor corner lowers the constant-gm current and
+the high-capacitor corner raises the load, and the four refresh units a
+side of the CMFB now load the outputs in hold. The settling that the budget
+serves was run at that crossing and at ss_hot (``signoff sim
+crossings/crossings.toml settling --corner ff_passive_high,ss_hot``, a bench
+added to the crossed-corner configuration for this purpose): 51.3 and
+48.9 ns against the 80 ns row, so the settling row keeps its margin there.
+
+The ``isolation`` deck at ss_passive_low gave no figure. Its operating point
+failed gmin and source stepping, and the transient operating point that
+ngspice fell back to had not finished after the 30-minute limit. The deck
+holds only the multiplexer switches and the sampler, whose netlists changed
+only in comments between 70dff09 and 762d312, so the failure belongs to the
+deck on the bootstrapped path at that crossing and not to this run's
+changes. The
+bootstrap capacitors are open at DC in that deck. It stays listed until the
+deck starts from a converged state at every crossing.
