@@ -239,6 +239,12 @@ real-number model with the block parameters of that corner (section 9).
      - not run
      - not run
      - core extracted
+   * - Held output ripple for 10 mV at 1 MHz on vdd, +400 mV input, record with no row (uV)
+     - none
+     - 14.6
+     - not run
+     - not run
+     - core extracted (``psrr`` bench, design note 31)
    * - Input-referred noise at 100 C, estimate from .noise (uV rms)
      - 150 max (stretch)
      - 129.3

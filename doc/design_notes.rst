@@ -997,3 +997,8 @@ ADC. The bench stays a record. Not run: ss and ff, other ripple frequencies
 and amplitudes, other input CMs, the extracted layouts of the commits
 between c88d935 and aa1afc6, and the OTA and CMFB layouts at 0.4 V on their
 own.
+
+On the circuits of 762d312 (note 30: every sink finger on cmc, four refresh
+units a side, eight tail replicas) the same deck reads 14.6 uV held and
+231 uV of common mode at 0.4 V (``signoff sim signoff/rinth.toml psrr
+--corner tt``, OTA and CMFB extracted).
