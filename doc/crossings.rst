@@ -180,6 +180,7 @@ run again with the new sizes.
      - -120.3
      - -107.0
      - -115.8
+
 3. Run on the circuits of 762d312
 ---------------------------------
 

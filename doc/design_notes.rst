@@ -243,7 +243,7 @@ Channel 0 in continuous track at +-0.2 V a side and 2.2998 MHz through
 -54.5 dB at ss and -56.9 dB at ff, worst at 0.9 V CM (``track`` bench,
 schematic, first sizes). The cause is the curvature of the track delay
 tau(V) = R_on(V) Cs + 1 kOhm C_path(V) over each +-0.2 V window, since
-HD3 is about omega |delta tau| / 4, where delta tau is tau at the CM less
+HD3 is about omega times the magnitude of delta tau over 4, where delta tau is tau at the CM less
 the mean of tau at CM +- 0.2 V. That estimate gave -55.3, -53.9 and
 -57.1 dB against the measured figures. Most of the curvature came from the
 turn-on of the channel charge of the on-path LVT pfets (about 311 um2 of gate
