@@ -134,6 +134,10 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1604 s
      - 237 s
      - 1846 s
+   * - Supply-ripple and supply-share benches (no rows), crossed-corner and power-up records, documents (d65ce5a), clean-clone CI with nothing else on the machine, the same verdicts and every value of ``spec/values.csv`` the same as in the run of 762d312
+     - 1464 s
+     - 243 s
+     - 1710 s
 
 3. Where the time goes
 ----------------------

@@ -111,6 +111,10 @@ by the CMFB row.
 and CI prints it. The crossed corners, the power-up from a supply ramp and
 the long model records, all run outside CI, are in `doc/crossings.rst`,
 `doc/powerup.rst` and `doc/sweep.rst`.
+Two benches of `signoff/rinth.toml` hold no row and so do not run in CI:
+`supply` prints the static supply power of each block and `psrr` the held
+output's response to a 1 MHz ripple on vdd. The datasheet gives both
+(`signoff sim signoff/rinth.toml supply --corner tt`).
 
 ## 3. Use
 
@@ -140,7 +144,10 @@ and the layouts, runs `make test`, runs `signoff run` on every configuration
 in `signoff/` and prints `signoff/pending`. On 8 cores its clean-clone run of
 commit ee44edc took 1351 s; with the bootstrapped track path that of
 9e31c43 took 1797 s, that of 15ce05e 1824 s, that of 39c859c 1684 s and
-that of cc61ff5 1659 s, with the same figures as 39c859c (`doc/cpu_time.rst`).
+that of cc61ff5 1659 s, with the same figures as 39c859c. With the CMFB
+and bias changes of design notes 29 and 30, that of d65ce5a took 1710 s,
+with the same figures as the run of 762d312 that the tables quote
+(`doc/cpu_time.rst`).
 
 ## 4. Tools
 
