@@ -843,8 +843,9 @@ conductance then loads the output CM. A copy of the stability deck in the
 track state, with the summing nodes held at vcm, gave 58.2 dB at 10 kHz
 against 26.4 dB in hold (tt, 0 C). With every sink finger on cmc and four
 refresh units it reads 26.1 to 29.6 dB in hold, its unity-gain frequency
-17.9 to 22.6 MHz against 13.5 to 13.9 MHz, and its phase margin 94.2 to
-100.3 degrees (``stability --corner tt,ss,ff``). Raising the loop gain
+18.3 to 23.0 MHz against 13.5 to 13.9 MHz, and its phase margin 96.5 to
+103.8 degrees (``stability --corner tt,ss,ff`` on the circuits of 762d312,
+0 and 100 C). Raising the loop gain
 further would need the summing-node CM held in hold, which the input CM
 cancellation forbids, or a tail of higher output resistance, which the
 0.2 V of tail headroom does not allow.
