@@ -800,7 +800,9 @@ function bench were not run again.
 The held output CM under mismatch read 14.49, 16.25 and 14.59 mV at tt, ss
 and ff (clean-clone CI of 39c859c, merged extracted OTA and CMFB), against
 the 15 mV row and a 10 mV target before the core is drawn further. The
-stability bench gave a CM loop gain at 10 kHz of 23.2 to 28.2 dB in hold.
+stability bench gave a CM loop gain at 10 kHz of 26.4 dB in hold at tt and
+0 C and 23.2 dB at ff and 100 C (``stability --corner tt`` and ``--corner
+ff`` on the circuits of 18f43c9).
 
 Three causes were found, each with its own fix. Every figure below is the
 worst of 10 mismatch samples of ``signoff sim signoff/rinth.toml function
