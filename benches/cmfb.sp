@@ -54,7 +54,7 @@ xdut  out_p out_n vcm vbcm cmc reset phi1 phi1_b phi2 phi2_b vdd 0 cmfb
 * so that the refresh switches see its level and source impedance
 xbias vbp vbpc vbnc vbtail vbcm vbdac vdd 0 bias
 
-* The six common-mode sink gates of the OTA, as in ota.spice (5/1, 10 uA
+* The eight common-mode sink gates of the OTA, as in ota.spice (5/1, 10 uA
 * each). Their drains sit at vsink, below the n cascodes, so they stay
 * saturated and show the OTA's gate capacitance.
 vsinksrc sink 0 {vsink}
@@ -64,6 +64,8 @@ xsink3 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.5
 xsink4 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink5 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink6 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink7 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink8 sink cmc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .save v(cmc) v(vbcm) v(vcm) v(out_p) v(out_n)
 

@@ -39,11 +39,12 @@ xbyp   vdd    vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=20  l=10 nf=1 ad=5.8  
 xsu_up   su   vss    vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsu_dn   su   nref   vss    vss sky130_fd_pr__nfet_01v8 w=4    l=2  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 
-* 1/1 peaks at about 90 uA and takes vbp with its bypass down in 0.2 us;
-* 2/1 drove the reference to nine times its final current and drew 4 mA
+* 1/1 peaks at 85 to 98 uA and is off within 0.03 us of the end of a 1 us
+* ramp (startup bench, 0 C); 2/1 drove the reference to nine times its final
+* current and drew 4 mA
 xsu_inj  vbp  su     vss    vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* about 25 uA, which brings vbpc down ahead of vbp, so the cascodes conduct
+* 22 to 26 uA, which brings vbpc down ahead of vbp, so the cascodes conduct
 * and trip xsu_dn before vbp overshoots; 0.42/4 let the reference reach seven
 * times its final current
 xsu_inj2 vbpc su     vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

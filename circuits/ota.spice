@@ -16,7 +16,9 @@ xin_n  trim_p in_n   tail   vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=
 * gives a multi-finger device a few percent more current than the same number
 * of single fingers, which moves the output CM. L = 4 um keeps the current
 * within about 1 % over the 0.23 to 0.30 V of Vds that the tail sees.
-* m shares one mismatch draw, which only moves the CM.
+* 346 uA at tt in the hold state. The kit scales mismatch by 1/sqrt(l w mult)
+* and m copies share one draw, so mult gives the draw of the 30 drawn fingers;
+* without it the tail set most of the held output CM spread.
 xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=30 m=30
 
 * ----------------------------------------------------------------------------
@@ -37,9 +39,10 @@ xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6 
 xnc_p  out_p  vbnc   sink_p vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 xnc_n  out_n  vbnc   sink_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
 
-* four 10 uA fingers a side, all on cmc (the trim DAC returns its common
-* current). The held output CM error from a current mismatch is that current
-* over the sink gm on cmc, so the CMFB gets all of it.
+* four fingers a side of 10 uA (11.4 uA at tt in the hold state), all on
+* cmc (the trim DAC returns its common current). The held output CM error
+* from a current mismatch is that current over the sink gm on cmc, so the
+* CMFB gets all of it.
 xsn_p  sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_p1 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsc_p2 sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

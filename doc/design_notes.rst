@@ -857,6 +857,12 @@ needed. Eight copies read 4.53, 5.29 and 6.06 mV at tt, ss and ff (6.01 mV
 with sixteen) and save 80 uA. The row ``hold_cm_mismatch`` now holds the
 10 mV target.
 
+The CMFB's own bench (``benches/cmfb.sp``) loaded cmc with six sink gates,
+as the OTA had three cmc fingers a side. It now carries all eight, and its
+row reads -1.47 mV at tt and 0 C, the worst case, against -1.60 mV with six
+(``signoff run signoff/cmfb.toml``, extracted CMFB); the phi2 wire beside
+cmc still moves it to -3.14 to -3.84 mV.
+
 31. Supply ripple on the held output
 ------------------------------------
 

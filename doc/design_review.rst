@@ -301,7 +301,7 @@ or test that covers it. Figures are schematic unless marked extracted.
      - The CMFB row without the OTA's sink gates reads about 1.4 times the
        in-circuit error.
      - Minor
-     - ``benches/cmfb.sp`` loads cmc with six 5/1 sink gates, takes vbcm
+     - ``benches/cmfb.sp`` loads cmc with the eight 5/1 sink gates of the OTA, takes vbcm
        from the bias block, and judges 0.5 ns before the last fall of phi1
        of 40 periods.
      - Row ``cm_error`` of ``signoff/cmfb.toml``, extracted CMFB, every
