@@ -138,6 +138,10 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1464 s
      - 243 s
      - 1710 s
+   * - CMFB bench with all eight sink gates on cmc, comments (e5d8043), clean-clone CI with nothing else on the machine, the same verdicts; ``spec/values.csv`` of rinth the same as in the run of 762d312, the CMFB row at -1.47 mV
+     - 1405 s
+     - 222 s
+     - 1631 s
 
 3. Where the time goes
 ----------------------

@@ -311,11 +311,11 @@ real-number model with the block parameters of that corner (section 9).
      - 81.8
      - not run
      - OTA and CMFB extracted
-   * - CMFB sensed CM error at the end of phi1 (mV)
+   * - CMFB sensed CM error at the end of phi1, eight sink gates on cmc (mV; clean-clone CI of e5d8043)
      - -2 to +2
-     - -1.60 (0 C)
-     - -1.35 (0 C)
-     - -1.55 (0 C)
+     - -1.47 (0 C)
+     - -1.25 (0 C)
+     - -1.40 (0 C)
      - extracted CMFB
    * - Largest switch on-resistance, 0.1 to 1.7 V (Ohm)
      - 200 max

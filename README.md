@@ -96,7 +96,7 @@ same run.
 | Configuration, row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 83.7 MHz | ss, 100 C | met |
-| `cmfb.toml`, cm_error: sensed CM error at the end of phi1 | ±2 mV | −1.60 mV | tt, 0 C | met |
+| `cmfb.toml`, cm_error: sensed CM error at the end of phi1, eight sink gates on cmc (CI run of e5d8043) | ±2 mV | −1.47 mV | tt, 0 C | met |
 
 The OTA measures 135.9 x 97.5 um and the CMFB 128.9 x 26.3 um. Four planted
 faults are caught in the same run: a feedback capacitor drawn too large
@@ -146,8 +146,9 @@ commit ee44edc took 1351 s; with the bootstrapped track path that of
 9e31c43 took 1797 s, that of 15ce05e 1824 s, that of 39c859c 1684 s and
 that of cc61ff5 1659 s, with the same figures as 39c859c. With the CMFB
 and bias changes of design notes 29 and 30, that of d65ce5a took 1710 s,
-with the same figures as the run of 762d312 that the tables quote
-(`doc/cpu_time.rst`).
+with the same figures as the run of 762d312 that the tables quote, and
+that of e5d8043, whose CMFB bench loads cmc with all eight sink gates,
+1631 s (`doc/cpu_time.rst`).
 
 ## 4. Tools
 
