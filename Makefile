@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/rinth.toml
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: all control function logic flow layout pictures plots plot-linearity plot-settling plot-spectrum crossings powerup sweep test signoff clean
+.PHONY: all control function logic flow layout pictures plots plot-linearity plot-settling plot-spectrum crossings mismatch powerup sweep test signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -113,14 +113,19 @@ plot-spectrum:
 # ----------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ----------------------------------------------------------------------------
-# Each block's shortest bench once at ss hot, ff cold at low supply, and with
-# the passives crossed against the transistors. The figures are recorded in
+# Each block's shortest bench once at ss hot, ff cold and ff hot at low supply,
+# and with the passives crossed against the transistors, with the gain,
+# linearity and headroom benches that low supply and heat bear on most. The
+# figures are recorded in
 # doc/crossings.rst by hand from build/crossings/run.log.
 crossings: control layout
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/crossings.toml -j $(shell nproc) --out build/crossings/signoff \
-	    sampler isolation track ota trimstep startup cmfb function >build/crossings/run.log 2>&1; \
-	    status=$$?; cat build/crossings/run.log; exit $$status
+	    sampler isolation track ota trimstep startup cmfb function gain headroom >build/crossings/run.log 2>&1; \
+	    status=$$?; \
+	$(SIGNOFF) sim crossings/crossings.toml -j $(shell nproc) --out build/crossings/linearity \
+	    linearity --at vicm=0.3,0.9,1.5 >>build/crossings/run.log 2>&1 || status=1; \
+	    cat build/crossings/run.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Long model records, outside CI
@@ -149,6 +154,14 @@ sweep: control layout
 # ----------------------------------------------------------------------------
 # The whole circuit for 24 us at tt, ss and ff. The figures are recorded in
 # doc/powerup.rst from build/powerup/run.log.
+# The output CM under mismatch, 10 samples of the function bench at every
+# corner; CI runs the worst corner alone (doc/mismatch.rst)
+mismatch: control layout
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) function --corner tt,ss,ff --samples 10 -j $(shell nproc) \
+	    --out build/mismatch/signoff >build/mismatch/run.log 2>&1; \
+	    status=$$?; cat build/mismatch/run.log; exit $$status
+
 powerup: control layout
 	mkdir -p build/powerup
 	$(SIGNOFF) sim records/powerup.toml -j 3 --out build/powerup/signoff powerup \

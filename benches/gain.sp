@@ -1,5 +1,5 @@
 * ============================================================================
-* gain.sp    held-output slope between -350 and +350 mV
+* gain.sp    held-output slope between -400 and +400 mV
 * ============================================================================
 .param vdd = 1.8
 * KLU solves this circuit's transients in about 30 % less time than Sparse
@@ -12,9 +12,9 @@
 .include static.spice
 
 * ----------------------------------------------------------------------------
-* Channel 0 steps from -350 to +350 mV during the first judged hold
+* Channel 0 steps from -400 to +400 mV during the first judged hold
 * ----------------------------------------------------------------------------
-.param vlow = -0.35 vhigh = 0.35 vcmin = 0.9
+.param vlow = -0.4 vhigh = 0.4 vcmin = 0.9
 vin_p0 src_p0 0 pwl(0 {vcmin+vlow/2}  320n {vcmin+vlow/2}  320.5n {vcmin+vhigh/2})
 vin_n0 src_n0 0 pwl(0 {vcmin-vlow/2}  320n {vcmin-vlow/2}  320.5n {vcmin-vhigh/2})
 rin_p0 src_p0 in_p0 1k
@@ -33,7 +33,7 @@ tran 0.2n 600n 0 1n
 let vout = v(out_p) - v(out_n)
 meas tran held_low  find vout at=395n
 meas tran held_high find vout at=595n
-let slope = (held_high - held_low)/(0.35 - (-0.35))
+let slope = (held_high - held_low)/(0.4 - (-0.4))
 let error_pct = 100*(slope/2 - 1)
 echo "slope = $&slope"
 echo "error_pct = $&error_pct"

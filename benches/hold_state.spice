@@ -13,6 +13,7 @@
 .param phase2 = {vdd}
 .param code   = 32
 .param boost  = 0.87
+.param split  = 0
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and phases
@@ -114,8 +115,12 @@ iinj_c 0 break_c         ac 0
 * and are open at every analysed frequency. Resistors of 10 Gohm are not
 * enough, because a few pA of switch leakage at cmc then moves the output
 * common mode by tens of mV, which the refresh removes in the real circuit.
-ldc_p x_p out_p 1T
-ldc_n x_n out_n 1T
+* A nonzero split holds the outputs apart at DC: the loop keeps x_p at x_n,
+* so out_p - out_n = split.
+vsplit_p x_p hold_p dc {-split/2}
+ldc_p hold_p out_p 1T
+vsplit_n x_n hold_n dc {split/2}
+ldc_n hold_n out_n 1T
 ecmc cmc_settled 0 vol='v(vbcm) + 0.5*(v(out_p) + v(out_n)) - v(vcm)'
 ldc_c cmc_settled cmc 1T
 
@@ -130,7 +135,8 @@ ldc_c cmc_settled cmc 1T
 * guess near the solution let the stepping through. The shunt moves the
 * outputs by 0.3 mV at tt and 100 C, where the point converges without it.
 .option rshunt=1e13
-.nodeset v(out_p)=0.9 v(out_n)=0.9 v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68 v(ota_out_p)=0.9 v(ota_out_n)=0.9
+.nodeset v(out_p)={0.9+split/2} v(out_n)={0.9-split/2} v(x_p)=0.9 v(x_n)=0.9 v(cmc)=0.68
+.nodeset v(ota_out_p)={0.9+split/2} v(ota_out_n)={0.9-split/2}
 .nodeset v(xcmfb.ra_p)=0.9 v(xcmfb.ra_n)=0.9 v(xcmfb.rb_p)=0.68 v(xcmfb.rb_n)=0.68
 
 * A bootstrap capacitor is open at DC, so a switch that is on would float

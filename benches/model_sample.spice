@@ -7,7 +7,7 @@
 * leaves on them, which the plate levels alone do not show. The bootstrap
 * capacitors are only charged by the first hold, so the second track is the
 * one read.
-.param vlevel = 0.35
+.param vlevel = 0.4
 .param vicm   = 0.9
 .param cx_p   = 0.25p
 .param cx_n   = 0.25p

@@ -121,10 +121,10 @@ xr_in_n  c_trim_p c_in_n   c_tail   0     sky130_fd_pr__nfet_01v8_lvt w=48  l=0.
 xr_tail  c_tail   c_vbtail 0        0     sky130_fd_pr__nfet_01v8     w=24  l=4   nf=1  ad=6.96 as=6.96 pd=48.58 ps=48.58
 xr_src_p c_trim_p c_vbp    c_vdd    c_vdd sky130_fd_pr__pfet_01v8     w=304 l=1   nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
 xr_src_n c_trim_n c_vbp    c_vdd    c_vdd sky130_fd_pr__pfet_01v8     w=304 l=1   nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
-xr_pc_p  c_out_p  c_vbpc   c_trim_p c_vdd sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
-xr_pc_n  c_out_n  c_vbpc   c_trim_n c_vdd sky130_fd_pr__pfet_01v8     w=80  l=1   nf=8  ad=11.6 as=14.5 pd=82.32 ps=102.9
-xr_nc_p  c_out_p  c_vbnc   c_sink_p 0     sky130_fd_pr__nfet_01v8     w=20  l=1   nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
-xr_nc_n  c_out_n  c_vbnc   c_sink_n 0     sky130_fd_pr__nfet_01v8     w=20  l=1   nf=4  ad=2.9  as=4.35 pd=21.16 ps=31.74
+xr_pc_p  c_out_p  c_vbpc   c_trim_p c_vdd sky130_fd_pr__pfet_01v8     w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38
+xr_pc_n  c_out_n  c_vbpc   c_trim_n c_vdd sky130_fd_pr__pfet_01v8     w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38
+xr_nc_p  c_out_p  c_vbnc   c_sink_p 0     sky130_fd_pr__nfet_01v8     w=40  l=1   nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
+xr_nc_n  c_out_n  c_vbnc   c_sink_n 0     sky130_fd_pr__nfet_01v8     w=40  l=1   nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
 xr_sc_p  c_sink_p c_cmc    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 xr_sc_n  c_sink_n c_cmc    0        0     sky130_fd_pr__nfet_01v8     w=5   l=1   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -16,9 +16,9 @@ xin_n  trim_p in_n   tail   vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=
 * gives a multi-finger device a few percent more current than the same number
 * of single fingers, which moves the output CM. L = 4 um keeps the current
 * within about 1 % over the 0.23 to 0.30 V of Vds that the tail sees.
-* 346 uA at tt in the hold state. The kit scales mismatch by 1/sqrt(l w mult)
-* and m copies share one draw, so mult gives the draw of the 30 drawn fingers;
-* without it the tail set most of the held output CM spread.
+* 337 uA at tt in the hold operating point. The kit scales mismatch by
+* 1/sqrt(l w mult) and m copies share one draw, so mult gives the draw of the
+* 30 drawn fingers; without it the tail set most of the held output CM spread.
 xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=30 m=30
 
 * ----------------------------------------------------------------------------
@@ -28,19 +28,23 @@ xtail  tail   vbtail vss    vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=1 ad=6.96 as
 xsrc_p trim_p vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=304 l=1 nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
 xsrc_n trim_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=304 l=1 nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
 
-* 40 uA; L = 1 um for output resistance, width for 0.12 V Vdsat
-xpc_p  out_p  vbpc   trim_p vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
-xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=80  l=1 nf=8  ad=11.6  as=14.5  pd=82.32 ps=102.9
+* 40 uA in 10 um fingers. At 1.71 V the folding source and this cascode share
+* 0.41 V under an output of 1.3 V, so W/L = 400 keeps its Vdsat near 0.1 V
+* at ff and 100 C (0.22 V at 80/1). L = 0.5 um holds the gate area, and so
+* the folding-node capacitance, near that of 80/1.
+xpc_p  out_p  vbpc   trim_p vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38
+xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38
 
 * ----------------------------------------------------------------------------
 * NMOS cascoded sinks
 * ----------------------------------------------------------------------------
-* 40 uA; L = 1 um for output resistance
-xnc_p  out_p  vbnc   sink_p vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
-xnc_n  out_n  vbnc   sink_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+* 40 uA; L = 1 um for output resistance, 40 um for a Vdsat of 0.14 V at
+* ff and 100 C, so that the cascode stays saturated at an output of 0.5 V
+xnc_p  out_p  vbnc   sink_p vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
+xnc_n  out_n  vbnc   sink_n vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
 
-* four fingers a side of 10 uA (11.4 uA at tt in the hold state), all on
-* cmc (the trim DAC returns its common current). The held output CM error
+* four fingers a side of 10 uA (11.1 uA at tt in the hold operating point),
+* all on cmc (the trim DAC returns its common current). The held output CM error
 * from a current mismatch is that current over the sink gm on cmc, so the
 * CMFB gets all of it.
 xsn_p  sink_p cmc    vss    vss sky130_fd_pr__nfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -275,7 +275,7 @@ set x_tail   13.0
 set x_ring   67.4
 set y_ring0  -14.6
 set y_ring1  82.6
-set x_nring  29.2
+set x_nring  30.4
 set y_nring0 45.9
 set y_nring1 80.0
 set y_ptap   44.5
@@ -338,8 +338,8 @@ row nfet_01v8 5 1 $y_sink [list \
 set cascode_n [list 2 {sink_n out_n sink_n} {vbnc vbnc}]
 set cascode_p [list 2 {sink_p out_p sink_p} {vbnc vbnc}]
 set ncas_tracks [list out_n -$t_ncas_out sink_n -$t_ncas_sink sink_p $t_ncas_sink out_p $t_ncas_out]
-row nfet_01v8 5 1 $y_ncas [list \
-    $dummy_vss $cascode_n $cascode_p $cascode_n $cascode_p $dummy_vss] \
+row nfet_01v8 5 1 $y_ncas \
+    [concat [list $dummy_vss] [alternate $cascode_n $cascode_p 8] [list $dummy_vss]] \
     $ncas_tracks {vbnc top} \
     [list sink_n [list -$x_sink] sink_p [list $x_sink] out_n [list -$x_out] out_p [list $x_out]] \
     [concat [list vss $y_ptap] [to_tracks $y_ncas $ncas_tracks {out_n sink_n sink_p out_p}]] \
@@ -353,9 +353,8 @@ set dummy_vdd [list 1 {vdd vdd} {=vdd}]
 set cascode_n [list 2 {out_n trim_n out_n} {vbpc vbpc}]
 set cascode_p [list 2 {out_p trim_p out_p} {vbpc vbpc}]
 set pcas_tracks [list out_n -$t_pcas_out trim_n -$t_pcas_trim trim_p $t_pcas_trim out_p $t_pcas_out]
-row pfet_01v8 10 1 $y_pcas [list \
-    $dummy_vdd $cascode_n $cascode_p $cascode_n $cascode_p \
-    $cascode_n $cascode_p $cascode_n $cascode_p $dummy_vdd] \
+row pfet_01v8 10 0.5 $y_pcas \
+    [concat [list $dummy_vdd] [alternate $cascode_n $cascode_p 20] [list $dummy_vdd]] \
     $pcas_tracks {vbpc bottom} \
     [list trim_n [list -$x_trim] trim_p [list $x_trim] out_n [list -$x_out] out_p [list $x_out]] \
     [concat [list vdd [expr {$y_nring0 + 0.4}]] [to_tracks $y_pcas $pcas_tracks {out_n trim_n trim_p out_p}]] \

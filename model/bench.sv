@@ -162,10 +162,10 @@ module bench;
                 $fdisplay(fd, "%0d %.9e", k, dut.node_c[0] - dut.node_c[1]);
             end
 
-        // two held levels, -350 and +350 mV
+        // two held levels, -400 and +400 mV
         end else if (mode == "gain") begin
             for (k = 0; k < 2 * settle; k = k + 1) begin
-                drive(k < settle ? -0.35 : 0.35);
+                drive(k < settle ? -0.4 : 0.4);
                 one_period();
                 if (k == settle - 1 || k == 2 * settle - 1)
                     $fdisplay(fd, "%0d %.9e %.9e", k / settle, differential, held());

@@ -5,7 +5,7 @@ package provide model_sample 1.0
 
 namespace eval model_sample {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable level 0.35
+    variable level 0.4
     # the sampler's own wire estimate on each summing node, which the
     # amplifier capacitance of the hold side already holds
     variable wire 15e-15

@@ -187,3 +187,42 @@ proc hold_bench::report_railed {text figure} {
     }
     return 0
 }
+
+# ----------------------------------------------------------------------------
+# Output-branch headroom
+# ----------------------------------------------------------------------------
+# The smallest |vds| - |vdsat| of the devices that carry the output current
+# (folding sources, both cascodes and the sinks), from the "saturation k:"
+# and "device k is NAME" lines of a deck's log, as {margin name}. Every side
+# must show a source, a PMOS cascode and an NMOS cascode.
+proc hold_bench::branch_margin {text} {
+    set names {}
+    foreach {- index name} [regexp -all -inline -line {^device (\d+) is (\S+)\s*$} $text] {
+        dict set names $index $name
+    }
+    set worst {}
+    set found {}
+    foreach row [measure::tagged_rows $text saturation] {
+        lassign $row index headroom
+        set index [expr {int($index)}]
+        if {![dict exists $names $index]} {
+            error "hold_bench: saturation line $index names no device"
+        }
+        set name [dict get $names $index]
+        if {![regexp {^m\.xota\.(xsrc|xpc|xnc|xsn|xsc)_?([pn])} $name -> group side]} {
+            continue
+        }
+        dict set found $group$side 1
+        if {$worst eq {} || $headroom < [lindex $worst 0]} {
+            set worst [list $headroom $name]
+        }
+    }
+    foreach group {xsrc xpc xnc} {
+        foreach side {p n} {
+            if {![dict exists $found $group$side]} {
+                error "hold_bench: no $group device of side $side among the saturation lines"
+            }
+        }
+    }
+    return $worst
+}

@@ -26,4 +26,15 @@ truth "no differential margin" [expr {![dict exists $values dm_margin_deg]}] "pr
 truth "no common-mode margin" [expr {![dict exists $values cm_margin_deg]}] "printed cm_margin_deg"
 truth "railing is named" [string match "*operating point railed*" $text] "no railed message"
 
+# ----------------------------------------------------------------------------
+# Headroom bench on the copy
+# ----------------------------------------------------------------------------
+# The outputs cannot reach the levels that the split forces, so no margin
+# is given.
+set folder [signoff_folder railed_headroom]
+set status [catch {exec tclsh [file join $copy scripts headroom.tcl] 2>@1} text]
+truth "railed headroom bench ends cleanly" [expr {$status == 0}] $text
+truth "no headroom margin" [expr {![dict exists [figures $text] margin_mv]}] "printed margin_mv"
+truth "forced levels are named" [string match "*away from their forced levels*" $text] $text
+
 summary railed
