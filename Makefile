@@ -154,13 +154,17 @@ sweep: control layout
 # ----------------------------------------------------------------------------
 # The whole circuit for 24 us at tt, ss and ff. The figures are recorded in
 # doc/powerup.rst from build/powerup/run.log.
-# The output CM under mismatch, 10 samples of the function bench at every
-# corner; CI runs the worst corner alone (doc/mismatch.rst)
+# The own mismatch rows (held output CM, gain error, trim reach) with 10
+# samples at every corner; CI runs the worst corner of each alone
+# (doc/mismatch.rst)
 mismatch: control layout
 	mkdir -p build/mismatch
-	$(SIGNOFF) sim $(CONFIG) function --corner tt,ss,ff --samples 10 -j $(shell nproc) \
+	$(SIGNOFF) sim $(CONFIG) function gain --corner tt,ss,ff --samples 10 -j $(shell nproc) \
 	    --out build/mismatch/signoff >build/mismatch/run.log 2>&1; \
-	    status=$$?; cat build/mismatch/run.log; exit $$status
+	    status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) trimstep --corner tt,ss,ff --at temp=0,100 --samples 10 -j $(shell nproc) \
+	    --out build/mismatch/trimstep >>build/mismatch/run.log 2>&1 || status=1; \
+	    cat build/mismatch/run.log; exit $$status
 
 powerup: control layout
 	mkdir -p build/powerup
