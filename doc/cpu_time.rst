@@ -460,3 +460,24 @@ run's folder to its last write, summed over its runs):
 In the faults group the one-sided S_in fault, which runs the model bench at
 the three corners, took 246 s, the oversized Cf 107 s and the decode slip
 41 s, side by side.
+
+9. Rows at low supply and high temperature
+------------------------------------------
+
+The locked rows of gain error and linearity at 1.71 V and 100 C add 3 gain
+runs and 9 linearity runs at each sign-off, and the ``headroom`` bench 12
+runs of about 7 s. In a clean copy of the working tree of de3ee8d, before
+the held output CM under mismatch was reduced to its worst corner, CI took
+1919 s (spec check 1710 s, faults 205 s): the linearity runs added up to
+3124 s, the function runs 3472 s and the trim search 2558 s, and the cores
+were busy to the end. The clean-clone CI run of de3ee8d, with that row at
+ff alone, took 1930 s (spec check 1729 s, faults 196 s), and its runs added
+up to 13757 s against 13602 s with 20 function runs fewer. Its linearity
+runs took 206 s each against 174 s, because the machine itself had slowed: one linearity deck
+(ff, 1.71 V, 100 C, 1.5 V CM), run alone with nothing else on the machine,
+took 91 to 112 s in the afternoon and 158 s during that run's evening.
+
+The own mismatch rows of the gain error and the trim reach now also run at
+their worst corner alone (ss for both), which takes 20 gain runs and 40
+trimstep runs out of CI. ``make mismatch`` runs the three rows at every
+corner (``doc/mismatch.rst``).

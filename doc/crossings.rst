@@ -307,3 +307,166 @@ deck on the bootstrapped path at that crossing and not to this run's
 changes. The
 bootstrap capacitors are open at DC in that deck. It stays listed until the
 deck starts from a converged state at every crossing.
+
+4. Run on the circuits of de3ee8d
+---------------------------------
+
+After the OTA's output branch was mended for low supply and high
+temperature (note 32 of the design notes), the set was run again with a
+fifth corner, ff_hot_low (ff transistors, 1.71 V, 100 C, resistors and
+capacitors low), which is the specification's fast and hot at low supply,
+and with the ``gain``, ``linearity`` and ``headroom`` benches, on the
+circuits of de3ee8d (``make crossings`` on commit 8b2e073, whose circuits
+are those of de3ee8d). In that run the OTA and CMFB were the sign-off
+tool's own extraction with split fingers, and the ``headroom`` bench, which
+names the OTA's devices, stopped on it. The configuration now takes the
+merged extracted netlists of ``make layout``, as ``signoff/rinth.toml``
+does, and the ``headroom``, ``linearity`` and ``settling`` benches were run
+on them (``signoff sim crossings/crossings.toml`` with the bench named).
+Every other block is its schematic. The linearity is the worst of the three
+input CMs. The following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit
+     - ss_hot
+     - ff_cold_low
+     - ff_hot_low
+     - ss_passive_low
+     - ff_passive_high
+   * - ``sampler``, largest switch resistance
+     - 200 Ohm
+     - 53.5
+     - 32.4
+     - 43.7
+     - 43.8
+     - 34.4
+   * - ``sampler``, S_x and S_o at 0.9 V
+     - 200 Ohm
+     - 119.2
+     - 71.5
+     - 74.5
+     - 150.1
+     - 62.4
+   * - ``isolation``, off T-switch at 2.5 MHz
+     - -80 dB
+     - -139.8
+     - -143.8
+     - -134.2
+     - no figure (see below)
+     - -135.3
+   * - ``track``, largest of HD2 to HD7 at 0.9 V CM
+     - -65 dB
+     - -115.2 (HD3)
+     - -118.7 (HD2)
+     - -113.6 (HD3)
+     - -114.2 (HD3)
+     - -112.7 (HD3)
+   * - ``ota``, unity-gain frequency
+     - 80 MHz
+     - 83.7
+     - 134.8
+     - 138.3
+     - 143.4
+     - **79.4**
+   * - ``ota``, phase margin
+     - 65 deg
+     - 83.5
+     - 80.4
+     - 81.7
+     - 81.7
+     - 82.2
+   * - ``trimstep``, step
+     - 0.5115 to 0.5885 mV
+     - 0.565
+     - 0.538
+     - 0.567
+     - 0.538
+     - 0.572
+   * - ``trimstep``, reach to code 0 and 63
+     - 16 mV
+     - 18.15, 18.09
+     - 17.43, 17.40
+     - 18.35, 18.32
+     - 17.29, 17.24
+     - 18.50, 18.46
+   * - ``startup``, 1 us ramp
+     - 10 us (5 us budget)
+     - 0.98
+     - 0.43
+     - 1.07
+     - 0.68
+     - 0.69
+   * - ``cmfb``, sensed CM error
+     - +-2 mV
+     - -1.03
+     - -0.94
+     - -0.29
+     - -1.33
+     - -0.85
+   * - ``function``, held error
+     - 16 mV
+     - 1.28
+     - 1.11
+     - 1.50
+     - 1.30
+     - 1.03
+   * - ``function``, first-sample CM error
+     - 10 mV
+     - 0.21
+     - 2.92
+     - 2.07
+     - 1.80
+     - 3.25
+   * - ``function``, worst CM error
+     - 15 mV
+     - 0.73
+     - 2.92
+     - 3.34
+     - 2.21
+     - 3.25
+   * - ``gain``, gain error, end points at ±400 mV
+     - ±0.5 %
+     - -0.104
+     - -0.085
+     - -0.130
+     - -0.107
+     - -0.072
+   * - ``linearity``, worst of 0.3, 0.9 and 1.5 V CM
+     - 0.05 %
+     - 0.0049 (1.5 V)
+     - 0.0022 (0.9 V)
+     - 0.0139 (1.5 V)
+     - 0.0026 (1.5 V)
+     - 0.0018 (1.5 V)
+   * - ``headroom``, smallest Vds - Vdsat of the output branch
+     - 0 mV
+     - 68.3
+     - 75.7
+     - 25.4
+     - 62.6
+     - 91.1
+   * - ``settling``, full-scale step to 0.5 mV
+     - 80 ns
+     - 50.9
+     - not run
+     - 29.6
+     - not run
+     - 50.8
+
+Every row that the specification or the project holds is met at every
+crossing but two items, which stay listed here. The OTA's unity-gain
+frequency reads 79.4 MHz at ff_passive_high against the 80 MHz budget that
+the plan sets at ss and 100 C (77.5 MHz in the run of section 3). The
+settling that the budget serves reads 50.8 ns there against the 80 ns
+row. The ``isolation`` deck at ss_passive_low again had not finished after
+the 30-minute limit, for the reason given in section 3.
+
+The model's SFDR at 1.71 V and 100 C, with the block parameters of that
+crossing at each corner's transistors and passives, is 82.4 dB at tt,
+84.3 dB at ss and 78.3 dB at ff (``signoff sim signoff/rinth.toml model
+--at vdd=1.71 --at temp=100``), against the 62 dB row. At ff there the
+model's track HD3 at 1.5 V CM reads -112.3 dB against the transistors'
+-91.0 dB, the cross-check that ``signoff/pending`` lists.

@@ -156,13 +156,18 @@ host.
 
 The following table gives every figure of the sign-off run at the three
 corners: tt (1.80 V, 27 C), ss (1.71 V, 0 C, resistors and capacitors high) and
-ff (1.89 V, 100 C, resistors and capacitors low). Every figure comes from the
-clean-clone CI run of commit 762d312, which ran ``signoff run`` on
-``signoff/rinth.toml``, ``signoff/ota.toml`` and ``signoff/cmfb.toml``. That
-run ended in SIGNOFF OPEN for ``signoff/rinth.toml``, with the model's two
-track cross-checks pending (design note 27), and SIGNOFF PASS for the OTA
-and the CMFB. Where a row adds temperatures, CMs or mismatch samples, the
-worst of them is given, with the case in parentheses. The source column says
+ff (1.89 V, 100 C, resistors and capacitors low). Two rows hold the gain and
+the linearity at 1.71 V and 100 C at each corner's transistors and passives.
+Every figure comes from the clean-clone CI run of commit de3ee8d, which ran
+``signoff run`` on ``signoff/rinth.toml``, ``signoff/ota.toml`` and
+``signoff/cmfb.toml``, except where the row names ``make mismatch``. That run
+ended in SIGNOFF OPEN for ``signoff/rinth.toml``, with the model's two track
+cross-checks pending (design note 27), and SIGNOFF PASS for the OTA and the
+CMFB. CI holds the three mismatch rows of the held output CM, the gain error
+and the trim reach at their worst corner alone (ff, ss and ss), and ``make
+mismatch`` runs them at every corner (``doc/mismatch.rst``). Where a row adds
+temperatures, supplies, CMs or mismatch samples, the worst of them is given,
+with the case in parentheses. The source column says
 what was simulated: "core extracted" is the whole circuit with the
 capacitance-only extraction of the drawn OTA and CMFB and every other block
 (multiplexer, sampler, bias, trim DAC, clock driver, control logic as kit
@@ -181,39 +186,51 @@ real-number model with the block parameters of that corner (section 9).
      - Source
    * - Held error against 2 x input, 8 channels (mV)
      - 16 max
-     - 0.735
-     - 0.780
-     - 1.060
+     - 1.069
+     - 1.144
+     - 1.139
      - core extracted
    * - Offset after trim, CMs 0.3, 0.9 and 1.5 V, 10 mismatch samples (mV)
      - -1 to +1
-     - +0.222 (sample 4)
-     - +0.226 (sample 9)
-     - -0.308 (sample 4)
+     - +0.223 (sample 4)
+     - +0.202 (sample 9)
+     - -0.306 (sample 4)
      - core extracted
-   * - Gain error against 2, before trim (%)
+   * - Gain error against 2, before trim, end points at -400 and +400 mV (%)
      - -0.5 to +0.5
-     - -0.034
-     - -0.037
-     - -0.056
+     - -0.080
+     - -0.090
+     - -0.085
+     - core extracted
+   * - The same at 1.71 V and 100 C (%)
+     - -0.5 to +0.5
+     - -0.108
+     - -0.104
+     - -0.129
      - core extracted
    * - Gain error, 10 mismatch samples (%)
      - -0.5 to +0.5
-     - -0.055 (sample 6)
-     - -0.058 (sample 6)
-     - -0.079 (sample 6)
+     - -0.099 (sample 6)
+     - -0.109 (sample 6)
+     - -0.106 (sample 6)
      - core extracted
    * - Static linearity, end-point line, 17 levels, share of 1.6 V (%)
      - 0.05 max
-     - 0.0028 (1.5 V CM)
-     - 0.0044 (0.9 V CM)
-     - 0.0104 (0.9 V CM)
+     - 0.0020 (0.9 V CM)
+     - 0.0023 (1.5 V CM)
+     - 0.0026 (1.5 V CM)
+     - core extracted
+   * - The same at 1.71 V and 100 C (%)
+     - 0.05 max
+     - 0.0067 (1.5 V CM)
+     - 0.0049 (1.5 V CM)
+     - 0.0139 (1.5 V CM)
      - core extracted
    * - Settling of a full-scale step to 0.5 mV, from the start of hold (ns)
      - 80 max
-     - 49.1 (0 C)
-     - 66.1 (0 C)
-     - 38.8 (0 C)
+     - 48.2 (0 C)
+     - 64.8 (0 C)
+     - 37.8 (0 C)
      - core extracted
    * - Crosstalk from an off channel, 2.5 MHz full scale, 100 C (dB)
      - -60 max
@@ -223,69 +240,69 @@ real-number model with the block parameters of that corner (section 9).
      - core extracted
    * - SFDR at 2.3 MHz, 1024 samples, worst of CMs 0.3, 0.9 and 1.5 V (dB)
      - 62 min
-     - 88.92
-     - 87.33
-     - 79.37
+     - 90.59
+     - 89.91
+     - 87.80
      - model
    * - Model gain error against the transistors (%)
      - 0.05 max
-     - 0.0034
-     - 0.0045
-     - 0.0037
+     - 0.0061
+     - 0.0075
+     - 0.0044
      - model against core extracted
    * - Supply power at 5 MS/s, full-scale input (mW)
      - 2 max; 1.5 max (budget)
-     - 1.346
+     - 1.420
      - not run
      - not run
      - core extracted
    * - Held output ripple for 10 mV at 1 MHz on vdd, +400 mV input, record with no row (uV)
      - none
-     - 14.6
+     - 10.5
      - not run
      - not run
      - core extracted (``psrr`` bench, design note 31)
    * - Input-referred noise at 100 C, estimate from .noise (uV rms)
      - 150 max (stretch)
-     - 129.3
-     - 124.8
-     - 134.5
+     - 127.3
+     - 122.8
+     - 132.4
      - core extracted
    * - Phase margin of the differential loop in hold (deg)
      - 60 min
-     - 80.2 (0 C)
      - 81.8 (0 C)
-     - 79.4 (0 C)
+     - 83.1 (0 C)
+     - 81.4 (0 C)
      - core extracted
    * - Phase margin of the common-mode loop in hold (deg)
      - 45 min
-     - 98.4 (0 C)
-     - 96.5 (0 C)
-     - 99.1 (0 C)
+     - 97.8 (0 C)
+     - 95.9 (0 C)
+     - 98.7 (0 C)
      - core extracted
    * - Bias start-up to 5 % of final current, 1 us and 1 ms supply ramps, 0 and 100 C (us)
      - 10 max; 5 max (budget)
-     - 0.79 (100 C, 1 us)
-     - 0.74 (0 C, 1 us)
-     - 0.84 (100 C, 1 us)
+     - 0.97 (100 C, 1 us)
+     - 0.98 (100 C, 1 us)
+     - 0.96 (100 C, 1 us)
      - bias schematic, OTA and CMFB extracted
    * - Output CM error of the first sample after reset (mV)
      - 10 max
-     - 2.18
-     - 2.60
-     - 1.72
+     - 2.56
+     - 2.84
+     - 1.33
      - core extracted
    * - Worst output CM error of 8 samples, CMs 0.3 to 1.5 V (mV)
      - 15 max
-     - 2.18
-     - 2.60
-     - 3.52
+     - 2.56
+     - 2.84
+     - 3.35
      - core extracted
-   * - The same, 10 mismatch samples (mV)
+   * - The same, 10 mismatch samples (mV; tt and ss from ``make mismatch``)
      - 10 max
-     - 4.53 (sample 4)
-     - 5.29 (sample 4)
-     - 6.06 (sample 10)
+     - 4.89 (sample 7)
+     - 5.43 (sample 7)
+     - 5.81 (sample 10)
      - core extracted
    * - Trim step, input-referred (mV)
      - 0.5115 to 0.5885
@@ -301,21 +318,27 @@ real-number model with the block parameters of that corner (section 9).
      - schematic (trim DAC)
    * - OTA unity-gain frequency, hold-state load, 100 C (MHz)
      - 80 min
-     - 104.3
-     - 83.7
-     - 137.4
+     - 106.9
+     - 85.2
+     - 142.1
      - extracted OTA
    * - OTA phase margin, hold-state load, 100 C (deg)
      - 65 min
      - not run
-     - 81.8
+     - 83.5
      - not run
      - OTA and CMFB extracted
-   * - CMFB sensed CM error at the end of phi1, eight sink gates on cmc (mV; clean-clone CI of e5d8043)
+   * - Smallest Vds - Vdsat of the OTA's folding sources, cascodes and sinks, outputs held at 0.5 and 1.3 V, 1.71 and 1.89 V, 0 and 100 C (mV)
+     - 0 min
+     - 51.0 (1.71 V, 100 C)
+     - 68.3 (1.71 V, 100 C)
+     - 25.4 (1.71 V, 100 C)
+     - core extracted
+   * - CMFB sensed CM error at the end of phi1, eight sink gates on cmc (mV)
      - -2 to +2
-     - -1.47 (0 C)
-     - -1.25 (0 C)
-     - -1.40 (0 C)
+     - -1.44 (0 C)
+     - -1.24 (0 C)
+     - -1.39 (0 C)
      - extracted CMFB
    * - Largest switch on-resistance, 0.1 to 1.7 V (Ohm)
      - 200 max
@@ -386,14 +409,22 @@ real-number model with the block parameters of that corner (section 9).
 
 The unity-gain frequency of the OTA is the row of ``signoff/ota.toml``, where
 the CMFB is its schematic. The same figure with both blocks extracted in the
-whole-circuit hold load is 82.3 MHz at ss and 100 C (row ``ota_gbw``). The logic rows run once,
+whole-circuit hold load is 83.8 MHz at ss and 100 C (row ``ota_gbw``). The logic rows run once,
 because no process corner bears on an RTL simulation, and the flow times its
 own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) cell libraries.
+
+The headroom row holds every device of the OTA's output branch in
+saturation over the full output swing at each pairing of 1.71 or 1.89 V with
+0 or 100 C. At 1.71 V and 100 C the model's SFDR, with the block parameters
+of that crossing, is 82.4 dB at tt, 84.3 dB at ss and 78.3 dB at ff,
+set by the third harmonic (``signoff sim signoff/rinth.toml model --at
+vdd=1.71 --at temp=100`` on the circuits of de3ee8d). Section 4 of
+``doc/crossings.rst`` gives the other benches at the crossed corners.
 
 The supply power splits by block as the following table gives, at tt. The
 static share of each analog block is the current into its supply pin in the
 hold state with every phase static (``signoff sim signoff/rinth.toml supply
---corner tt`` on the circuits of 762d312, the ``supply`` bench, OTA and CMFB
+--corner tt`` on the circuits of de3ee8d, the ``supply`` bench, OTA and CMFB
 extracted). The switching share is the supply power of the ``power`` bench
 in the CI run above, less the static sum. It is drawn by the clock
 driver, the control logic, the gates of the multiplexer switches and S_in
@@ -407,22 +438,22 @@ with their bootstrap capacitors, and the CMFB's refresh.
      - Power (uW)
      - Share
    * - OTA (folding sources, tail and output branches)
-     - 725.3
-     - 53.9 %
+     - 767.9
+     - 54.1 %
    * - Trim DAC (replica pair, mirrors and unit sinks)
-     - 296.4
-     - 22.0 %
+     - 310.6
+     - 21.9 %
    * - Bias (constant-gm core, cascode biases, vbcm, vbtail and vbdac replicas)
-     - 286.6
-     - 21.3 %
+     - 303.9
+     - 21.4 %
    * - CMFB, sampler, clock driver and multiplexer switches, static
      - 0.03
      - 0.0 %
    * - Switching (clock driver, control logic, switch gates, CMFB refresh)
-     - 37.4
-     - 2.8 %
+     - 37.6
+     - 2.6 %
    * - Total at 5 MS/s, full-scale input (``power`` bench)
-     - 1345.8
+     - 1420.0
      - 100 %
 
 The following plots show the held output and its error from the end-point line
@@ -444,8 +475,8 @@ and 0 C from the same CI run, and their error from the final value with the
 The following plots show the model's output spectrum at 2.2998 MHz (1024
 samples at 5 MS/s, full scale) at ff, the corner of the lowest SFDR, for the
 three input CMs, from the model bench of the same CI run. The largest spur
-is the third harmonic of the track path at 0.3 V CM, which folds to
-1.90 MHz.
+is the third harmonic, which folds to 1.90 MHz: -87.8 dB at 0.3 V CM and
+-88.6 dB at 0.9 and 1.5 V CM, most of it from the hold stage's transfer.
 
 .. image:: spectrum_0.3.png
 
@@ -540,23 +571,23 @@ stays valid.
      - Source
    * - tt, 1.80 V, 27 C
      - 2.395 us
-     - -1.51 mV
+     - -1.79 mV
      - core extracted
    * - ss, 1.71 V, 0 C
      - 2.395 us
-     - -2.43 mV
+     - -1.94 mV
      - core extracted
    * - ff, 1.89 V, 100 C
      - 2.395 us
-     - +3.08 mV
+     - +2.21 mV
      - core extracted
 
-The figures are those of ``make powerup`` on the circuits of commit 762d312,
+The figures are those of ``make powerup`` on the circuits of commit de3ee8d,
 recorded in ``doc/powerup.rst`` (the bench uses ngspice's default solver).
 The bias runs and the output common mode is within 11 mV of vcm from
 1.395 us at every corner, so the release of rst_n sets the time: the first
 sample after it is valid at every corner. The start-up row puts the bias
-reference within 5 % of its final current at most 0.84 us after the end of
+reference within 5 % of its final current at most 0.98 us after the end of
 a 1 us ramp (section 4). A host should release rst_n no earlier than 2 us
 after the start of a 1 us supply ramp, the case simulated, and can use the
 first held sample after that release.
@@ -589,7 +620,7 @@ steps are as follows.
    0.9 and 1.5 V. It must lie within +-1 mV.
 
 In the sign-off run the procedure was run at each corner, and the residual at
-the same corner was within +-0.29 mV in each of 10 mismatch samples (section
+the same corner was within +-0.31 mV in each of 10 mismatch samples (section
 4). The residual at another temperature than that of the trim was not
 simulated.
 
@@ -611,8 +642,9 @@ match their schematics in LVS. The following table gives their sizes.
      - 135.9 x 97.5 um
      - Input pair of 2 x 12 fingers of 4/0.5 um in a common-centroid quad,
        tail of 30 fingers below it, interdigitated PMOS and NMOS current
-       source rows with dummies at both ends, every NMOS sink finger on
-       cmc
+       source and cascode rows with dummies at both ends (PMOS cascodes of
+       20 two-finger units of 10/0.5 um, NMOS cascodes of 8 of 5/1 um),
+       every NMOS sink finger on cmc
    * - CMFB
      - 128.9 x 26.3 um
      - One row of 16 MIM units of 4.85 x 4.85 um at a 7.9 um pitch, the
@@ -675,5 +707,5 @@ gives both comparisons and the model's SFDR at each corner.
 
 The longer records of ``make sweep`` (a 4096-level ramp and a 16384-sample
 spectrum at each CM and corner) are in ``doc/sweep.rst``. Their worst
-linearity error is 0.0255 % of the span (ff, 1.5 V CM) and their worst SFDR
-64.9 dB (ss, 0.9 V CM).
+linearity error is 0.0019 % of the span (ff) and their worst SFDR 90.84 dB
+(ff, 0.3 V CM).

@@ -1010,4 +1010,67 @@ own.
 On the circuits of 762d312 (note 30: every sink finger on cmc, four refresh
 units a side, eight tail replicas) the same deck reads 14.6 uV held and
 231 uV of common mode at 0.4 V (``signoff sim signoff/rinth.toml psrr
---corner tt``, OTA and CMFB extracted).
+--corner tt``, OTA and CMFB extracted). On the circuits of de3ee8d (note 32) it reads
+10.5 uV held and 244 uV of common mode.
+
+32. OTA output branch at low supply and high temperature
+--------------------------------------------------------
+
+At a 1.71 V supply and 100 C the static linearity read 0.132 to 0.135 % of
+the span at ff, 0.085 % at tt and 0.054 % at ss against the 0.05 % row, and
+the gain error with end points at ±400 mV read -0.502 % at ff (``signoff
+sim`` of ``linearity`` and ``gain`` with ``--at vdd=1.71 --at temp=100`` on
+the circuits of dbe87a8, OTA and CMFB extracted). The error was a
+symmetric compression of the largest outputs. The sign-off corners never
+put 1.71 V and 100 C together, and the gain bench took its end points at
+±350 mV, where the same run read -0.29 %.
+
+At an output of 1.3 V and a 1.71 V supply the PMOS folding source and its
+cascode share 0.41 V. At ff and 100 C their Vdsats were 0.19 and 0.22 V,
+so the cascode sat 124 mV below saturation, and the loop gain in hold fell
+from 64 dB with the outputs at vcm to 32 dB with them 0.4 V apart. The NMOS
+cascodes were 8.6 mV below saturation at an output of 0.5 V at ff and 100 C
+on either supply, because the self-cascode bias gave the sinks more Vds
+hot than they need. These figures are from the ``headroom`` bench below on
+the same circuits.
+
+The topology and the currents of each branch stay. The PMOS cascodes are
+200/0.5 in place of 80/1, which takes their Vdsat at ff and 100 C to 0.10 V
+with about the same gate area on the folding node. The cascode bias diode
+is 12/2 in place of a 6/4, so the folding sources keep 0.07 to 0.10 V above
+Vdsat and the cascodes at least 25 mV at 1.3 V. The NMOS cascodes are 40/1
+in place of 20/1, and the self-cascode's bottom device 1/1 in place of
+0.7/1, which lowers the sinks' Vds. The bias block's cascodes follow the
+new densities. The tail replica's cascodes are 16/1, because the lower vbnc
+had pulled the replica tail's drain from 0.31 to 0.22 V at tt and 100 C and
+moved the output CM of the hold operating point by -5 mV. The lower Vds of
+the folding sources raises their output conductance and loaded the folding
+nodes; with the drawn layout the OTA's bandwidth at ss and 100 C fell from
+83.7 to 81.8 MHz (``signoff run signoff/ota.toml``). The constant-gm
+resistor is 16.0 um in place of 16.6 um, which raises every bias current by
+5.6 % and takes it to 85.2 MHz.
+
+Other sizes were tried on the schematic OTA in the hold state, before the
+bias current was raised, with the static error estimated from the
+summing-node voltage over a DC sweep of the output difference. Folding-source
+units of 32/1 cut the sources' Vdsat to 0.14 V but gave 80.4 MHz at ss and
+100 C against 83.1 MHz with 16/1 units at about the same source margin
+(``ota`` bench, 160/0.5 cascodes), from the larger folding-node capacitance.
+Cascodes of 160/0.5, 240/0.5 and 120/0.35 gave 0.0096, 0.0104 and 0.0151 %
+at ff, 1.71 V and 100 C against 0.0098 % for 200/0.5, and 120/0.35 lost
+4 dB of DC gain. A wider cascode bias diode alone moved the margin between the sources
+and the cascodes and did not add to it.
+
+The ``headroom`` bench (``scripts/headroom.tcl``) holds the outputs of the
+hold state at 0.5 and 1.3 V each way and prints the smallest Vds - Vdsat of
+the folding sources, the cascodes and the sinks (row ``ota_headroom``, 0 mV
+or more at 1.71 and 1.89 V, 0 and 100 C, every corner). In the clean-clone
+CI run of de3ee8d it reads 25.4 mV at worst (ff, 1.71 V, 100 C, the PMOS
+cascode), linearity at 1.71 V and 100 C 0.0139 % at worst (ff, 1.5 V CM),
+gain error -0.129 % (ff), and at the sign-off corners linearity 0.0026 %
+and the model's SFDR 87.8 dB at worst, against 0.0104 % and 79.37 dB
+before. The gain bench and the model's gain record now take their end
+points at ±400 mV. The costs are the supply power, 1.420 mW at tt against
+1.346 mW, and the loop gain in hold, 60.3 to 62.3 dB against 65.1 to
+68.1 dB (``stability``, OTA and CMFB extracted), which takes the gain error
+at the sign-off corners to -0.080 to -0.090 %.

@@ -435,12 +435,13 @@ and nothing covers them yet.
 4. Margins before drawing
 -------------------------
 
-Three figures met the specification by a thin margin before the sampler and
-the multiplexer switch were to be drawn, and each would get worse once its
-block is drawn. Each now has a target of its own and a row of the project's
-that holds it in CI. The figures below are those of the clean-clone CI run
-of 762d312, with the OTA and CMFB extracted and every other block from its
-schematic.
+Three figures (T1 to T3) met the specification by a thin margin before the
+sampler and the multiplexer switch were to be drawn, and each would get
+worse once its block is drawn. Each now has a target of its own and a row of
+the project's that holds it in CI. Their figures are those of the
+clean-clone CI run of 762d312, with the OTA and CMFB extracted and every
+other block from its schematic. T4 missed where supply and temperature
+cross in a way that the sign-off corners do not visit.
 
 .. list-table::
    :header-rows: 1
@@ -478,3 +479,10 @@ schematic.
        ``supply`` bench and given in the datasheet.
      - Row ``power_budget`` (1.5 mW at tt) beside the specification's
        2 mW row.
+   * - T4
+     - At 1.71 V and 100 C the OTA's PMOS cascodes left saturation at
+       1.3 V: linearity 0.135 %, gain error -0.50 % (ff).
+     - Serious
+     - Wider cascodes, re-centred biases (design note 32).
+     - Rows ``linearity_low_supply_hot``, ``gain_error_low_supply_hot``,
+       ``ota_headroom``.

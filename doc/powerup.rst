@@ -27,11 +27,12 @@ ramp to the first valid sample after which every sample stays valid.
 ----------
 
 The following table gives the figures of ``make powerup`` (``signoff sim
-records/powerup.toml -j 3 powerup``) on the circuits of commit 762d312: the
-bias start-up injectors that sink to vss (note 29 of the design notes), the
-CMFB with four refresh units a side, every OTA sink finger on cmc and eight
-tail replicas (note 30). The time at which the differential output alone
-first lies within 1 mV is given beside it.
+records/powerup.toml -j 3 powerup``) on commit 8b2e073, with the OTA and
+CMFB extracted and their fingers merged, whose circuits are those of de3ee8d:
+the OTA's output branch and cascode biases of note 32 of the design notes,
+with the start-up of note 29 and the CMFB and replicas of note 30. The time
+at which the differential output alone first lies within 1 mV is given
+beside it.
 
 .. list-table::
    :header-rows: 1
@@ -45,34 +46,36 @@ first lies within 1 mV is given beside it.
    * - tt, 1.80 V, 27 C
      - 2.395 us
      - 2.395 us
-     - 599.37 mV
-     - -1.51 mV
-     - 26.1 min
+     - 599.11 mV
+     - -1.79 mV
+     - 32.8 min
    * - ss, 1.71 V, 0 C
      - 2.395 us
      - 2.395 us
-     - 599.38 mV
-     - -2.43 mV
-     - 26.1 min
+     - 599.07 mV
+     - -1.94 mV
+     - 33.3 min
    * - ff, 1.89 V, 100 C
      - 2.395 us
      - 2.395 us
-     - 599.26 mV
-     - +3.08 mV
-     - 26.1 min
+     - 599.08 mV
+     - +2.21 mV
+     - 32.3 min
 
 The release of rst_n now sets the time at every corner. The bias runs and
 the output common mode, held by the CMFB's reset, is within 11 mV of vcm
 from the sample at 1.395 us (the seventh period) at every corner, before
 rst_n is released at 2 us. The first sample after the release, at
 2.395 us, is within 1 mV of the settled difference, and its CM is within
-4.6 mV of vcm.
+4 mV of vcm.
 A release earlier than 1.2 us after the start of the ramp was not simulated.
 
-The three corners ran at once, beside the crossed-corner runs and two
-simulations of another job (three cores each at most).
+The three corners ran at once, beside the model records of ``make sweep``.
 
-The earlier runs, with the start-up of note 29 not yet in place, follow.
+On the circuits of 762d312, before note 32, the first valid sample came at
+2.395 us at every corner too, with settled outputs of 599.37, 599.38 and
+599.26 mV and settled CM errors of -1.51, -2.43 and +3.08 mV at tt, ss and
+ff. The earlier runs, with the start-up of note 29 not yet in place, follow.
 On the circuits of bb3d33c (sixteen tail replicas, the wire loads of note
 23, one refresh unit a side) the first valid sample came at 7.195, 9.995
 and 8.195 us at tt, ss and ff, set by the bias start-up, with settled CM

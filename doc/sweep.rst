@@ -12,8 +12,9 @@ The records below are too long for CI and come from the real-number model
 alone. ``make sweep`` runs the ``model`` bench at tt, ss and ff, which
 writes each corner's parameter file from the block decks (extracted OTA and
 CMFB, other blocks from their schematics), and then ``model/sweep.tcl`` on
-each file. The figures are those of the run at commit 6215811, which took
-11.5 minutes on 3 cores (34 minutes of CPU).
+each file. The figures are those of the run on commit 8b2e073, whose circuits
+are those of de3ee8d (note 32 of the design notes). It took 33 minutes
+beside the three power-up runs.
 
 Each corner gets two records at each input CM:
 
@@ -43,25 +44,26 @@ misses either.
      - HD3 (dB)
    * - tt
      - 0.3 / 0.9 / 1.5
-     - 0.0018 / 0.0018 / 0.0019
-     - 77.79 / 71.90 / 71.14
-     - -105.39 / -106.77 / -105.26
-     - -77.79 / -71.90 / -71.14
+     - 0.0010 / 0.0010 / 0.0010
+     - 94.47 / 97.51 / 97.31
+     - -105.32 / -105.43 / -105.50
+     - -94.47 / -97.51 / -97.31
    * - ss
      - 0.3 / 0.9 / 1.5
-     - 0.0026 / 0.0026 / 0.0026
-     - 81.11 / 64.93 / 70.80
-     - -106.42 / -105.88 / -106.26
-     - -81.11 / -69.03 / -70.80
+     - 0.0014 / 0.0014 / 0.0014
+     - 92.74 / 94.89 / 94.84
+     - -106.28 / -106.42 / -106.52
+     - -92.74 / -94.89 / -94.84
    * - ff
      - 0.3 / 0.9 / 1.5
-     - 0.0091 / 0.0091 / 0.0255
-     - 65.17 / 80.92 / 70.75
-     - -104.89 / -105.10 / -104.63
-     - -65.17 / -80.92 / -70.75
+     - 0.0019 / 0.0019 / 0.0019
+     - 90.84 / 92.23 / 92.22
+     - -103.93 / -104.01 / -104.06
+     - -90.84 / -92.23 / -92.22
 
-At ss and 0.9 V CM the SFDR is set by the fifth harmonic of the track path
-(HD3 -69.0 dB), as in the 1024-sample run of the ``model`` bench (64.85 dB).
-The ramp at ff and 1.5 V CM shows the largest error, 0.26 LSB of 10 bits,
-from the leakage of the seven off channels into the mux node at 100 C,
-which grows with the level.
+The third harmonic sets the SFDR at every corner and CM, most of it from the
+hold stage's transfer, and the largest ramp error is 0.020 LSB of 10 bits
+(ff). On the circuits of 6215811, before the bootstrapped track path and
+note 32, the worst figures were 0.0255 % (ff, 1.5 V CM, from the leakage of
+the seven off channels at 100 C) and 64.9 dB (ss, 0.9 V CM, the fifth
+harmonic of the track path).

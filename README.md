@@ -38,34 +38,40 @@ block (mux switches, sampler, bias, trim DAC, clock driver, and the control
 logic as kit cells) is simulated from its schematic with estimated wire
 loads. The mux switches and the input switches S_in are bootstrapped LVT
 nfets with 5 V devices on the boosted nodes (`doc/design_notes.rst`, notes
-24 to 28). The bias starts within 0.84 us of a 1 us supply ramp (note 29),
-and the held output common mode stays within 6.1 mV of vcm under mismatch
-(note 30). The SFDR comes from the real-number model (`model/rinth.sv`)
-with the block parameters of each corner. The figures below are those of
-`build/signoff/rinth/spec/table.md` from the clean-clone CI run of 762d312
+24 to 28). The bias starts within 0.98 us of a 1 us supply ramp (note 29),
+the held output common mode stays within 5.9 mV of vcm under mismatch
+(note 30), and every device of the OTA's output branch stays saturated
+over the full output swing at 1.71 to 1.89 V and 0 to 100 C (note 32). The
+SFDR comes from the real-number model (`model/rinth.sv`) with the block
+parameters of each corner. The figures below are those of
+`build/signoff/rinth/spec/table.md` from the clean-clone CI run of de3ee8d
 (`.ci/run` with an empty HOME), with two missed rows in
 `signoff/pending`: it ended in SIGNOFF OPEN for `signoff/rinth.toml`, every
-planted fault caught, and SIGNOFF PASS for the OTA and the CMFB. "Worst" is over the corners that
-the row names (tt; ss at 1.71 V; ff at 1.89 V; with the temperatures that
-the row adds) and over its mismatch samples. The datasheet
-(`doc/datasheet.rst`) gives figures at each corner.
+planted fault caught, and SIGNOFF PASS for the OTA and the CMFB. "Worst" is
+over the corners that the row names (tt; ss at 1.71 V; ff at 1.89 V; with
+the temperatures and supplies that the row adds) and over its mismatch
+samples. Three mismatch rows run at their worst corner alone in CI, and
+`make mismatch` runs them at every corner (`doc/mismatch.rst`). The
+datasheet (`doc/datasheet.rst`) gives figures at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 0.735 mV | tt | met |
-| function: the same at every corner | ≤ 16 mV | 1.060 mV | ff | met |
-| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | −0.308 mV | ff, sample 4 | met |
-| gain_error (extracted OTA and CMFB) | ±0.5 % | −0.056 % | ff | met |
-| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0104 % | ff, 0.9 V CM | met |
-| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 66.12 ns | ss, 0 C | met |
+| function_tt: held error against 2 x input, 8 channels | ≤ 16 mV | 1.069 mV | tt | met |
+| function: the same at every corner | ≤ 16 mV | 1.144 mV | ss | met |
+| offset_trimmed: after the production trim, CMs 0.3/0.9/1.5 V, 10 mismatch samples | ±1 mV | −0.306 mV | ff, sample 4 | met |
+| gain_error, end points at ±400 mV (extracted OTA and CMFB) | ±0.5 % | −0.090 % | ss | met |
+| gain_error_low_supply_hot: the same at 1.71 V and 100 C | ±0.5 % | −0.129 % | ff | met |
+| linearity, 17 levels in scrambled order, end-point line (extracted OTA and CMFB) | ≤ 0.05 % | 0.0026 % | ff, 1.5 V CM | met |
+| linearity_low_supply_hot: the same at 1.71 V and 100 C | ≤ 0.05 % | 0.0139 % | ff, 1.5 V CM | met |
+| settling to 0.5 mV (extracted OTA and CMFB) | ≤ 80 ns | 64.8 ns | ss, 0 C | met |
 | crosstalk, 0 and 90 degrees combined, with estimated route coupling | ≤ −60 dB | −88.6 dB | ff, 100 C | met |
-| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 79.37 dB | ff | met |
-| power at 5 MS/s | ≤ 2 mW | 1.346 mW | tt | met |
-| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 134.5 uV | ff, 100 C | met |
-| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0045 % | ss | met |
-| stability_dm, phase margin in hold | ≥ 60 deg | 79.4 deg | ff, 0 C | met |
-| stability_cm, phase margin in hold | ≥ 45 deg | 96.5 deg | ss, 0 C | met |
-| startup of the bias, 1 us and 1 ms ramps | ≤ 10 us | 0.84 us | ff, 100 C, 1 us ramp | met |
+| sfdr at 2.3 MHz, 1024 samples, worst of CMs 0.3/0.9/1.5 V (model) | ≥ 62 dB | 87.80 dB | ff | met |
+| power at 5 MS/s | ≤ 2 mW | 1.420 mW | tt | met |
+| noise, input-referred, estimate from `.noise` (stretch) | ≤ 150 uV | 132.4 uV | ff, 100 C | met |
+| model_gain: model gain error against the transistors | ≤ 0.05 % | 0.0075 % | ss | met |
+| stability_dm, phase margin in hold | ≥ 60 deg | 81.4 deg | ff, 0 C | met |
+| stability_cm, phase margin in hold | ≥ 45 deg | 95.9 deg | ss, 0 C | met |
+| startup of the bias, 1 us and 1 ms ramps | ≤ 10 us | 0.98 us | ss, 100 C, 1 us ramp | met |
 | logic_bench: failed checks of the self-checking bench around the model | 0 | 0 | RTL in Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD, sky130hd | met |
@@ -73,14 +79,15 @@ the row adds) and over its mismatch samples. The datasheet
 | track_device_voltage (own): margin of every track-path device to the kit's voltage limits | ≥ 0 V | 0.0094 V | ff | met |
 | track_hd2 / track_hd3 (own), 2.2998 MHz in continuous track | ≤ −65 dB | −117.8 / −98.4 dB | ss 0.3 V CM | met |
 | track_hd_max (own): largest of HD2 to HD7 in the same run | ≤ −65 dB | −98.4 dB (HD3) | ss, 0.3 V CM | met |
-| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 2.60 mV | ss | met |
-| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 3.52 mV | ff | met |
-| hold_cm_mismatch (own): the same, 10 mismatch samples at every corner | ≤ 10 mV | 6.06 mV | ff, sample 10 | met |
-| startup_budget (own): the start-up row within the wake-up budget | ≤ 5 us | 0.84 us | ff, 100 C, 1 us ramp | met |
-| power_budget (own): the power row within the design budget | ≤ 1.5 mW | 1.346 mW | tt | met |
-| gain_mismatch (own): gain error, 10 mismatch samples | ±0.5 % | −0.079 % | ff, sample 6 | met |
-| ota_gbw (own) | ≥ 80 MHz | 82.3 MHz | ss, 100 C | met |
-| ota_margin (own) | ≥ 65 deg | 81.8 deg | ss, 100 C | met |
+| reset_cm (own): output CM of the first sample after reset | ≤ 10 mV | 2.84 mV | ss | met |
+| hold_cm (own): worst output CM of the 8 held samples | ≤ 15 mV | 3.35 mV | ff | met |
+| hold_cm_mismatch (own): the same, 10 mismatch samples, worst corner (ff) in CI | ≤ 10 mV | 5.81 mV | ff, sample 10 | met |
+| startup_budget (own): the start-up row within the wake-up budget | ≤ 5 us | 0.98 us | ss, 100 C, 1 us ramp | met |
+| power_budget (own): the power row within the design budget | ≤ 1.5 mW | 1.420 mW | tt | met |
+| gain_mismatch (own): gain error, 10 mismatch samples, worst corner (ss) in CI | ±0.5 % | −0.109 % | ss, sample 6 | met |
+| ota_headroom (own): smallest Vds − Vdsat of the OTA output branch, outputs at 0.5 and 1.3 V, 1.71/1.89 V, 0/100 C | ≥ 0 mV | 25.4 mV | ff, 1.71 V, 100 C | met |
+| ota_gbw (own) | ≥ 80 MHz | 83.8 MHz | ss, 100 C | met |
+| ota_margin (own) | ≥ 65 deg | 83.5 deg | ss, 100 C | met |
 | switch_resistance (own), 0.1 to 1.7 V | ≤ 200 Ohm | 38.7 Ohm | ss, 0 C | met |
 | reset_switch_resistance (own), S_x and S_o at 0.9 V | ≤ 200 Ohm | 150.1 Ohm | ss, 0 C | met |
 | switch_curvature (own), ±0.2 V at 0.3/0.9/1.5 V | ≤ 30 Ohm | 0.06 Ohm | ss, 0 C | met |
@@ -88,15 +95,15 @@ the row adds) and over its mismatch samples. The datasheet
 | model_track_hd3 (own): model against transistor track HD3, CMs 0.3/0.9/1.5 V | ≤ 3 dB | 5.30 dB | ss | missed, pending |
 | model_track_hd_max (own): the same on the largest harmonic | ≤ 3 dB | 5.30 dB | ss | missed, pending |
 | trim_step (own) | 0.5115 to 0.5885 mV | 0.538 to 0.572 mV | ss 0 C / ff 100 C | met |
-| trim_range_low / trim_range_high (own), 10 mismatch samples at every corner | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
+| trim_range_low / trim_range_high (own), 10 mismatch samples, worst corner (ss) in CI | ≥ 16 mV | 16.66 / 16.62 mV | ss, 0 C, sample 5 | met |
 
 The drawn blocks have one row each on the extracted block alone, in the
 same run.
 
 | Configuration, row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 83.7 MHz | ss, 100 C | met |
-| `cmfb.toml`, cm_error: sensed CM error at the end of phi1, eight sink gates on cmc (CI run of e5d8043) | ±2 mV | −1.47 mV | tt, 0 C | met |
+| `ota.toml`, gbw: unity-gain frequency with the hold-state load, 100 C | ≥ 80 MHz | 85.2 MHz | ss, 100 C | met |
+| `cmfb.toml`, cm_error: sensed CM error at the end of phi1, eight sink gates on cmc | ±2 mV | −1.44 mV | tt, 0 C | met |
 
 The OTA measures 135.9 x 97.5 um and the CMFB 128.9 x 26.3 um. Four planted
 faults are caught in the same run: a feedback capacitor drawn too large
@@ -108,9 +115,10 @@ logic bench, and a phi2 wire drawn beside cmc (`tests/faults/phi2_by_cmc.patch`)
 by the CMFB row.
 
 `signoff/pending` lists what is not met or not built yet, with its reason,
-and CI prints it. The crossed corners, the power-up from a supply ramp and
-the long model records, all run outside CI, are in `doc/crossings.rst`,
-`doc/powerup.rst` and `doc/sweep.rst`.
+and CI prints it. The crossed corners, the mismatch rows at every corner, the
+power-up from a supply ramp and the long model records, all run outside CI,
+are in `doc/crossings.rst`, `doc/mismatch.rst`, `doc/powerup.rst` and
+`doc/sweep.rst`.
 Two benches of `signoff/rinth.toml` hold no row and so do not run in CI:
 `supply` prints the static supply power of each block and `psrr` the held
 output's response to a 1 MHz ripple on vdd. The datasheet gives both
@@ -123,7 +131,7 @@ Two commands do the whole set-up on a fresh machine with the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make` | builds the control logic from source and runs the whole-circuit function bench at the typical corner, printing the held output of every channel |
-| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist, production trim with known offsets of ±12 mV, the model and its parameter extraction, the logic bench and reset test, the flow's report readers, the plot readers, the finger merge of the extracted netlists, the device-voltage judgement) |
+| `make test` | builds from source and runs the project's own tests (measurement procedures, FFT, loop-gain method, railed hold state, OTA devices of a drawn netlist and the margin of its output branch, production trim with known offsets of ±12 mV, the model and its parameter extraction, the logic bench and reset test, the flow's report readers, the plot readers, the finger merge of the extracted netlists, the device-voltage judgement) |
 
 Other targets are listed in the following table.
 
@@ -136,6 +144,7 @@ Other targets are listed in the following table.
 | `make signoff` | runs `signoff run` on `signoff/rinth.toml`, `signoff/ota.toml` and `signoff/cmfb.toml` |
 | `make sweep` | runs the model bench at tt, ss and ff and, from each corner's parameters, the model's full linearity (4096-level ramp) and 16384-sample spectrum at the three input CMs with `model/sweep.tcl`, outside CI (results in `doc/sweep.rst`) |
 | `make crossings` | runs each block's shortest bench at the crossed corners of `crossings/crossings.toml`, outside CI (results in `doc/crossings.rst`) |
+| `make mismatch` | runs the three own mismatch rows (held output CM, gain error, trim reach) with 10 samples at tt, ss and ff, of which CI runs the worst corner alone, outside CI (results in `doc/mismatch.rst`) |
 | `make powerup` | runs the whole circuit from a 1 us supply ramp at tt, ss and ff with `records/powerup.toml`, outside CI (results in `doc/powerup.rst`) |
 | `make plots` | draws the datasheet plots in `doc/` with `scripts/plots.tcl` from the linearity and settling runs and the model's spectra at `PLOT_CORNER` (tt by default), which every title names (`RUN_NAME`, `LINEARITY_RUNS`, `SETTLING_RUN` and `MODEL_RUN` name another run) |
 
@@ -180,4 +189,4 @@ The following table lists the parts of the repository.
 | `crossings/` | configuration of the crossed-corner runs, outside CI |
 | `records/` | configuration of the power-up run, outside CI |
 | `tests/` | tests of the measurement code, the model, the logic bench, the flow readers and the trim procedure; planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, design notes, crossed corners, power-up, long model records, CPU times, layout pictures and plots |
+| `doc/` | datasheet, design review table, design notes, crossed corners, mismatch rows at every corner, power-up, long model records, CPU times, layout pictures and plots |
