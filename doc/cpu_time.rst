@@ -142,6 +142,18 @@ signoff/rinth.toml`` on 8 cores, as the tool reports it, and of the whole
      - 1405 s
      - 222 s
      - 1631 s
+   * - Rows at 1.71 V and 100 C, output branch of design note 32, every mismatch row at every corner (working tree of de3ee8d before it was committed, a clean copy), nothing else on the machine, rinth SIGNOFF OPEN (two rows pending, every fault caught), ota and cmfb SIGNOFF PASS; misses the 30-minute aim by 119 s
+     - 1710 s
+     - 205 s
+     - 1919 s
+   * - The same with hold_cm_mismatch at ff alone (de3ee8d), clean-clone CI with nothing else on the machine, the same verdicts; runs of the same decks took 1.19 times as long as in the run above (median); misses the aim by 130 s
+     - 1729 s
+     - 196 s
+     - 1930 s
+   * - gain_mismatch and the trim reach at ss alone, documents and records (2910769), clean-clone CI with nothing else on the machine, the same verdicts and every value of ``spec/values.csv`` the same as in the run of de3ee8d at the corners both ran; runs of the same decks took 1.28 times as long as in the first run of this group (median); misses the aim by 176 s
+     - 1743 s
+     - 228 s
+     - 1976 s
 
 3. Where the time goes
 ----------------------
@@ -480,4 +492,12 @@ took 91 to 112 s in the afternoon and 158 s during that run's evening.
 The own mismatch rows of the gain error and the trim reach now also run at
 their worst corner alone (ss for both), which takes 20 gain runs and 40
 trimstep runs out of CI. ``make mismatch`` runs the three rows at every
-corner (``doc/mismatch.rst``).
+corner (``doc/mismatch.rst``). The clean-clone CI run of 2910769 took
+1976 s, with its runs adding up to 13770 s. The 95 runs that it shares with
+the first run of this section, the same decks on the same circuits, took a
+median of 1.28 times as long, and a gain deck (tt) run alone took 31.6 s
+shortly before it and 42.0 s after it. Scaled by that ratio, its runs add up
+to 10800 s against 13602 s, a fifth less work than the first run, which
+finished in 1919 s; the same work at the speed of that run would take about
+1550 s. No run of this section was made with the machine at the speed of
+the afternoon's runs, so the record misses the 30-minute aim.

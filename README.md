@@ -157,7 +157,12 @@ that of cc61ff5 1659 s, with the same figures as 39c859c. With the CMFB
 and bias changes of design notes 29 and 30, that of d65ce5a took 1710 s,
 with the same figures as the run of 762d312 that the tables quote, and
 that of e5d8043, whose CMFB bench loads cmc with all eight sink gates,
-1631 s (`doc/cpu_time.rst`).
+1631 s. With the rows at 1.71 V and 100 C and the output branch of design
+note 32, that of de3ee8d took 1930 s, and that of 2910769, with three own
+mismatch rows at their worst corner alone, 1976 s with the same figures, on
+a machine that ran the same decks 1.19 and 1.28 times as slowly as in a run
+of the same tree a few hours before (1919 s with every mismatch row at every
+corner). Both miss the 30-minute aim (`doc/cpu_time.rst`, section 9).
 
 ## 4. Tools
 
