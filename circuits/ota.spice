@@ -30,8 +30,8 @@ xsrc_n trim_n vbp    vdd    vdd sky130_fd_pr__pfet_01v8 w=304 l=1 nf=19 ad=46.4 
 
 * 40 uA in 10 um fingers. At 1.71 V the folding source and this cascode share
 * 0.41 V under an output of 1.3 V, so W/L = 400 keeps its Vdsat near 0.1 V
-* at ff and 100 C (0.22 V at 80/1). L = 0.5 um holds the gate area, and so
-* the folding-node capacitance, near that of 80/1.
+* at ff and 100 C (0.22 V at 80/1). L = 0.5 um holds its Cgs on the folding
+* node near that of 80/1 (321 against 324 fF at ss and 100 C).
 xpc_p  out_p  vbpc   trim_p vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38
 xpc_n  out_n  vbpc   trim_n vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38
 

@@ -1029,9 +1029,10 @@ At an output of 1.3 V and a 1.71 V supply the PMOS folding source and its
 cascode share 0.41 V. At ff and 100 C their Vdsats were 0.19 and 0.22 V,
 so the cascode sat 124 mV below saturation, and the loop gain in hold fell
 from 64 dB with the outputs at vcm to 32 dB with them 0.4 V apart. The NMOS
-cascodes were 8.6 mV below saturation at an output of 0.5 V at ff and 100 C
-on either supply, because the self-cascode bias gave the sinks more Vds
-hot than they need. These figures are from the ``headroom`` bench below on
+cascodes were 8.6 mV below saturation at an output of 0.5 V at ff, 1.89 V
+and 100 C, and 6 mV at 1.71 V on the schematic OTA in the same hold state,
+because the self-cascode bias gave the sinks more Vds hot than they need.
+The other figures of this paragraph are from the ``headroom`` bench below on
 the same circuits.
 
 The topology and the currents of each branch stay. The PMOS cascodes are
