@@ -530,12 +530,10 @@ table gives when each input takes effect.
        new channel is tracked in the following track phase and its first held
        sample is valid at 195 ns of the next period.
    * - trim0 .. trim5
-     - The DAC currents change at the start of that hold, and the sample
-       held at its end carries the new code. The logic bench checks this
-       latency against the model. No transistor-level testbench changes the
-       code while the clocks run, so the settling of the DAC step inside
-       that hold was not simulated, and a host that needs certainty can
-       discard that one sample.
+     - The DAC currents change at the start of that hold, but the sample
+       held at its end has not settled to the new code and must be
+       discarded. The sample of the next period carries it. The logic bench
+       checks this latency against the model.
    * - rst_n high
      - The CMFB leaves its reset state and the select and trim code are
        loaded at the same edge, so the first valid held sample follows as for
