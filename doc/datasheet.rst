@@ -533,7 +533,10 @@ table gives when each input takes effect.
      - The DAC currents change at the start of that hold, but the sample
        held at its end has not settled to the new code and must be
        discarded. The sample of the next period carries it. The logic bench
-       checks this latency against the model.
+       checks against the model only that the code registers at that edge.
+       The model applies the new code to the sample of that same hold, one
+       sample earlier than the transistors, and does not model the settling
+       of the DAC step.
    * - rst_n high
      - The CMFB leaves its reset state and the select and trim code are
        loaded at the same edge, so the first valid held sample follows as for
