@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval plots {
-    variable convert    /usr/local/bin/convert
+    variable magick     magick
     variable font       DejaVu-Sans
     variable width      640
     variable height     400
@@ -183,11 +183,22 @@ proc plots::quote {text} {
 # ----------------------------------------------------------------------------
 # Chart
 # ----------------------------------------------------------------------------
+# ImageMagick 7's magick, looked up on PATH each time a chart is drawn (Tcl's
+# cache of the lookup is cleared first); with none there the chart fails.
+proc plots::imagemagick {} {
+    variable magick
+    unset -nocomplain ::auto_execs($magick)
+    set program [auto_execok $magick]
+    if {$program eq ""} {
+        error "plots: ImageMagick's $magick is not on PATH"
+    }
+    return $program
+}
+
 # Each series is a dict with label, xs, ys and optionally markers (1) and
 # colour. Options: xrange, yrange ({low high}), lines (horizontal reference
 # levels, dashed grey).
 proc plots::chart {path title xlabel ylabel series args} {
-    variable convert
     variable font
     variable width
     variable height
@@ -298,15 +309,16 @@ proc plots::chart {path title xlabel ylabel series args} {
     }
 
     # Metadata is stripped so that a rerun on the same data gives the same file.
+    set program [imagemagick]
     set script [file rootname $path].mvg
     set handle [open $script w]
     puts $handle [join $mvg "\n"]
     close $handle
-    set status [catch {exec $convert mvg:$script \
+    set status [catch {exec {*}$program mvg:$script \
         -strip -define png:exclude-chunks=date,time -colors 64 PNG8:$path} message]
     file delete $script
     if {$status} {
-        error "plots: convert failed for $path: $message"
+        error "plots: magick failed for $path: $message"
     }
     if {![file exists $path] || [file size $path] == 0} {
         error "plots: $path was not written"

@@ -159,6 +159,15 @@ near "png width" $width 640 0
 near "png height" $height 400 0
 truth "png small" [expr {[file size $path] < 60000}] "[file size $path] bytes"
 fails "no series" {plots::chart [file join $work empty.png] "empty" "x" "y" {}}
+
+# with no ImageMagick on PATH the chart fails, and names the missing program
+set saved_path $env(PATH)
+set env(PATH) [file join $work nowhere]
+set status [catch {plots::chart [file join $work bare.png] "bare" "x" "y" [list [dict create label a xs {0 1} ys {0 1}]]} message]
+set env(PATH) $saved_path
+truth "no ImageMagick on PATH" [expr {$status == 1 && [string match "*magick is not on PATH*" $message]}] "status $status: $message"
+truth "no PNG without ImageMagick" [expr {![file exists [file join $work bare.png]]}] "bare.png written"
+truth "no drawing script left" [expr {![file exists [file join $work bare.mvg]]}] "bare.mvg left"
 fails "quote in label" {plots::chart [file join $work quote.png] "it's" "x" "y" [list [dict create label a xs {0 1} ys {0 1}]]}
 fails "no spectra" {plots::spectra [file join $work linearity] tt "test case" $work}
 truth "spectrum title names the corner" \

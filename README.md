@@ -175,7 +175,10 @@ It also needs ngspice 45, Magic 8.3 and Netgen (layout, extraction and LVS
 inside `signoff`), KLayout (DRC inside `signoff`, and the layout pictures),
 Yosys with `read_slang`, Icarus Verilog, OpenROAD and OpenSTA with the
 OpenROAD flow scripts under `$FLOW_HOME`, `tclsh` 8.6, GNU make and `patch`,
-and the sky130A PDK under `$PDK_ROOT`.
+ImageMagick 7's `magick` with the DejaVu Sans font (the plots and their test),
+and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs `tclsh`, make,
+`patch`, coreutils' `stdbuf`, ImageMagick and the font from Debian's
+packages where they are missing.
 
 ## 5. Files
 
